@@ -1,0 +1,5 @@
+import sys
+
+from kodyn.cli import main
+
+sys.exit(main())

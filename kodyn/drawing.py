@@ -1,0 +1,138 @@
+import collections
+
+import klayout.db as db
+
+from kodyn import tech, template
+
+
+class Canvas:
+    """A leaf cell drawn on the slice template, with every Metal1 shape named after its net."""
+
+    def __init__(self, name, width, ports):
+        """ports maps each port, in the schematic's order, to its LEF direction."""
+        self.name = name
+        self.width = width
+        self.height = template.HEIGHT
+        self.ports = ports
+        self.rules = tech.rules()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.metal1 = collections.defaultdict(db.Region)
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            number, datatype = tech.layers()[name]
+            self._layers[name] = self.layout.layer(number, datatype)
+        return self._layers[name]
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(layer)).insert(shape)
+        if layer == "Metal1":
+            if net is None:
+                raise ValueError(f"{self.name}: Metal1 at {shape} has no net")
+            self.metal1[net].insert(shape)
+        return shape
+
+    # SLICE FRAME
+
+    def frame(self):
+        half = template.RAIL_WIDTH // 2
+        self.box("Metal1", 0, -half, self.width, half, "VSS")
+        self.box("Metal1", 0, self.height - half, self.width, self.height + half, "VDD")
+        side = template.NWELL_OVER_SIDE
+        self.box("NWell", -side, template.NWELL_BOTTOM, self.width + side, self.height + template.NWELL_OVER_TOP)
+        # The pSD stripe under VSS matches the kit's cells, whose substrate ties
+        # would otherwise leave pieces of pSD below the minimum area.
+        side = template.PSD_OVER_SIDE
+        self.box("pSD", -side, template.PSD_BOTTOM, self.width + side, template.PSD_TOP)
+        self.box("pSD", -side, -template.PSD_TIE_HALF, self.width + side, template.PSD_TIE_HALF)
+        self.box("prBoundary", 0, 0, self.width, self.height)
+
+    # DEVICES
+
+    def contact(self, x, y):
+        half = self.rules.cont_size // 2
+        return self.box("Cont", x - half, y - half, x + half, y + half)
+
+    def contact_stack(self, x, y_low, y_high, align="centre"):
+        """Contacts on x, as many as fit on activ from y_low to y_high; returns their y extent."""
+        r = self.rules
+        room = y_high - y_low - 2 * r.cont_activ_enclosure
+        count = max(1, (room + r.cont_space) // (r.cont_size + r.cont_space))
+        span = count * r.cont_size + (count - 1) * r.cont_space
+        bottom = {"centre": (y_low + y_high - span) // 2,
+                  "low": y_low + r.cont_activ_enclosure,
+                  "high": y_high - r.cont_activ_enclosure - span}[align]
+        bottom -= bottom % 5
+        centres = [bottom + r.cont_size // 2 + i * (r.cont_size + r.cont_space) for i in range(count)]
+        for y in centres:
+            self.contact(x, y)
+        return centres[0] - r.cont_size // 2, centres[-1] + r.cont_size // 2
+
+    def gate(self, x, length, y_low, y_high):
+        half = length // 2
+        return self.box("GatPoly", x - half, y_low, x + length - half, y_high)
+
+    def sd_reach(self, length):
+        """Distance from a contact column to the centre of the gate beside it."""
+        r = self.rules
+        return r.cont_size // 2 + r.cont_gate_space + length // 2
+
+    def poly_contact(self, x, y, net, pad=None):
+        """Contact on GatPoly with its poly head and a Metal1 pad (x1, x2, y1, y2 about the contact)."""
+        r = self.rules
+        half = r.cont_size // 2
+        head = half + r.cont_poly_enclosure
+        self.box("GatPoly", x - head, y - head, x + head, y + head)
+        self.contact(x, y)
+        if pad is None:
+            pad = (x - half, x + half, y - half - r.cont_m1_endcap, y + half + r.cont_m1_endcap)
+        self.box("Metal1", pad[0], pad[2], pad[1], pad[3], net)
+
+    def column(self, x, y_low, y_high, net, reach_low=None, reach_high=None):
+        """Contacts on a source or drain and their Metal1 strip.
+
+        The strip is stretched to reach_low or reach_high, where the shape it
+        joins takes over the contact's Metal1 endcap.
+        """
+        r = self.rules
+        align = "low" if reach_high is None and reach_low is not None else "high" if reach_low is None and reach_high is not None else "centre"
+        bottom, top = self.contact_stack(x, y_low, y_high, align)
+        half = r.cont_size // 2
+        low = reach_low if reach_low is not None else bottom - r.cont_m1_endcap
+        high = reach_high if reach_high is not None else top + r.cont_m1_endcap
+        self.box("Metal1", x - half, low, x + half, high, net)
+
+    def mirror(self):
+        """Mirror the drawing about the cell's vertical centre line."""
+        flip = db.Trans(db.Trans.M90, self.width, 0)
+        self.cell.transform(flip)
+        for net in self.metal1:
+            self.metal1[net] = self.metal1[net].transformed(flip)
+
+    # PINS
+
+    def finish(self):
+        for net in self.ports:
+            region = self.metal1.get(net)
+            if region is None or region.is_empty():
+                raise ValueError(f"{self.name}: port {net} has no Metal1")
+        pin_layer = self.layer("Metal1.pin")
+        self.cell.shapes(pin_layer).clear()
+        text_layer = self.layer("Metal1.text")
+        for net in self.ports:
+            merged = self.metal1[net].merged()
+            for polygon in merged.each():
+                self.cell.shapes(pin_layer).insert(polygon)
+            spot = _label_spot(merged)
+            self.cell.shapes(text_layer).insert(db.Text(net, db.Trans(spot)))
+        return self
+
+
+def _label_spot(region):
+    """A point well inside the largest rectangle of a net's metal."""
+    best = max(region.decompose_trapezoids_to_region().each(), key=lambda p: p.bbox().width() * p.bbox().height())
+    return best.bbox().center()

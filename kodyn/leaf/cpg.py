@@ -1,0 +1,115 @@
+from kodyn import sizes, template
+from kodyn.drawing import Canvas
+
+FIRST = 390
+TOP_HEAD_Y = 2680
+CLKI_LINE = (2870, 3070)
+
+
+def build():
+    """Drawn with PN on the left and mirrored, so PN ends next to kodyn_dyn8."""
+    name = "kodyn_cpg"
+    canvas = Canvas(name, template.WIDTHS[name],
+                    {"CLK": "INPUT", "FB": "INPUT", "PN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
+    r = canvas.rules
+    canvas.frame()
+    half = r.cont_size // 2
+    edge = half + r.cont_activ_enclosure
+    half_rail = template.RAIL_WIDTH // 2
+    top_rail = template.HEIGHT + half_rail
+    band = template.BAND_Y
+    n_top, p_bottom = template.NMOS_TOP, template.PMOS_BOTTOM
+    n_bottom = template.NMOS_BOTTOM
+
+    def size(device):
+        return sizes.size_nm(name, device)
+
+    nand_n, short = size("MN_CLK")
+    nand_p, _ = size("MP_CLK")
+    delay_n, long = size("MN_DLY1")
+    delay_p, _ = size("MP_DLY1")
+    near, far = canvas.sd_reach(short), canvas.sd_reach(long)
+
+    # COLUMNS
+    # NAND3 and the first delay stage share one island; the stack runs FB, CLKI,
+    # CLK from PN to VSS so that the CLK gate sits beside the first stage's gate.
+    pn_left = FIRST
+    fb_gate = pn_left + near
+    n2_col = pn_left + 2 * near
+    clki_gate = n2_col + near
+    pn_right = n2_col + 2 * near
+    clk_gate = pn_right + near
+    ground = pn_right + 2 * near
+    stage1_gate = ground + far
+    c1_col = ground + 2 * far
+    island = edge + r.activ_space + edge
+    ground2 = c1_col + island
+    stage2_gate = ground2 + far
+    c2_col = ground2 + 2 * far
+    ground3 = c2_col + island
+    stage3_gate = ground3 + far
+    clki_col = ground3 + 2 * far
+
+    # DIFFUSION
+    # The NAND3 side is wider than the first stage; each step keeps a
+    # poly-to-activ space from the gate beyond it.
+    nand_end = max(ground, clk_gate + short // 2 + r.sd_width)
+    canvas.box("Activ", pn_left - edge, n_bottom, nand_end, n_top)
+    canvas.box("Activ", ground - edge, n_bottom, c1_col + edge, n_bottom + delay_n)
+    canvas.box("Activ", pn_left - edge, p_bottom, ground + edge, p_bottom + nand_p)
+    canvas.box("Activ", clk_gate + short // 2 + r.poly_activ_space, p_bottom, c1_col + edge, p_bottom + delay_p)
+    for left, right in ((ground2, c2_col), (ground3, clki_col)):
+        canvas.box("Activ", left - edge, n_bottom, right + edge, n_bottom + delay_n)
+        canvas.box("Activ", left - edge, p_bottom, right + edge, p_bottom + delay_p)
+
+    # GATES
+    n_end, p_end = n_bottom - r.poly_endcap, p_bottom + delay_p + r.poly_endcap
+    canvas.gate(fb_gate, short, n_end, TOP_HEAD_Y)
+    canvas.gate(clki_gate, short, n_end, CLKI_LINE[1])
+    canvas.gate(clk_gate, short, n_end, p_bottom + nand_p + r.poly_endcap)
+    for x in (stage1_gate, stage2_gate, stage3_gate):
+        canvas.gate(x, long, n_end, p_end)
+
+    # SOURCES AND DRAINS
+    canvas.column(pn_left, n_bottom, n_top, "PN", reach_high=p_bottom)
+    canvas.column(pn_left, p_bottom, p_bottom + nand_p, "PN", reach_low=n_top)
+    canvas.column(n2_col, p_bottom, p_bottom + nand_p, "VDD", reach_high=top_rail)
+    canvas.column(pn_right, p_bottom, p_bottom + nand_p, "PN", reach_low=band)
+    for x, top in ((ground, p_bottom + nand_p), (ground2, p_bottom + delay_p), (ground3, p_bottom + delay_p)):
+        canvas.column(x, n_bottom, n_bottom + delay_n, "VSS", reach_low=-half_rail)
+        canvas.column(x, p_bottom, top, "VDD", reach_high=top_rail)
+    for x, net in ((c1_col, "C1"), (c2_col, "C2"), (clki_col, "CLKI")):
+        canvas.column(x, n_bottom, n_bottom + delay_n, net, reach_high=p_bottom)
+        canvas.column(x, p_bottom, p_bottom + delay_p, net, reach_low=n_bottom + delay_n)
+
+    # BAND WIRES
+    wire = (band - 105, band + 105)
+    canvas.box("Metal1", pn_left - half, wire[0], pn_right + half, wire[1], "PN")
+    clk_contact = pn_right + half + r.m1_space + half
+    stage1_contact = c1_col - half - r.m1_space - half
+    canvas.poly_contact(clk_contact, band, "CLK")
+    canvas.poly_contact(stage1_contact, band, "CLK")
+    canvas.box("Metal1", clk_contact - half, wire[0], stage1_contact + half, wire[1], "CLK")
+    for source, gate, drain, net in ((c1_col, stage2_gate, c2_col, "C1"), (c2_col, stage3_gate, clki_col, "C2")):
+        contact = drain - half - r.m1_space - half
+        canvas.poly_contact(contact, band, net)
+        canvas.box("Metal1", source - half, wire[0], contact + half, wire[1], net)
+
+    # FB INPUT
+    fb_contact = n2_col - half - r.m1_space - half
+    pad_left = template.WIDTHS[name] - template.PIN_TRACKS[name]["FB"] - r.via1_size // 2 - r.via1_m1_endcap
+    pad_left = min(pad_left, fb_contact + half - 350)
+    canvas.poly_contact(fb_contact, TOP_HEAD_Y, "FB",
+                        pad=(pad_left, fb_contact + half, TOP_HEAD_Y - half - r.cont_m1_endcap,
+                             TOP_HEAD_Y + half + r.cont_m1_endcap))
+
+    # CLKI RETURN
+    # CLKI goes back to its NAND3 gate on a GatPoly line over the PMOS, which
+    # crosses the VDD columns where no Metal1 route could.
+    canvas.box("GatPoly", clki_gate - short // 2, CLKI_LINE[0], clki_col, CLKI_LINE[1])
+    head_y = CLKI_LINE[0] + half + r.cont_poly_enclosure
+    canvas.poly_contact(clki_col, head_y, "CLKI")
+    canvas.box("Metal1", clki_col - half, p_bottom, clki_col + half, head_y, "CLKI")
+
+    canvas.mirror()
+    return canvas.finish()

@@ -1,0 +1,109 @@
+from kodyn import sizes, template
+from kodyn.drawing import Canvas
+
+GROUP = 1920
+FIRST_DYN = 720
+ROW_DATA = template.BAND_Y
+ROW_SELECT = 2080
+DYN_BAR = (1020, 1310)
+PMOS_BOTTOM = 2590
+PMOS_HEAD_Y = 3210
+PULLUP_DRAIN = 480
+KEEPER_DRAIN = 8640
+PAD_LENGTH = 440
+
+
+def _stack_gates(canvas, length):
+    """Gate x, pin, contact row and free side of the sixteen stack transistors, RS next to DYN."""
+    reach = canvas.sd_reach(length)
+    gates = []
+    for group in range(4):
+        base = FIRST_DYN + group * GROUP
+        ground = base + GROUP // 2
+        first, second = 2 * group, 2 * group + 1
+        gates += [
+            (base + reach, f"RS{first}", ROW_SELECT, 1),
+            (ground - reach, f"D{first}", ROW_DATA, -1),
+            (ground + reach, f"D{second}", ROW_DATA, 1),
+            (base + GROUP - reach, f"RS{second}", ROW_SELECT, -1),
+        ]
+    return gates
+
+
+def build():
+    name = "kodyn_dyn8"
+    ports = {f"RS{i}": "INPUT" for i in range(8)} | {f"D{i}": "INPUT" for i in range(8)}
+    ports |= {"PN": "INPUT", "KN": "INPUT", "DYN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    canvas = Canvas(name, template.WIDTHS[name], ports)
+    r = canvas.rules
+    canvas.frame()
+    half_rail = template.RAIL_WIDTH // 2
+    half = r.cont_size // 2
+    edge = half + r.cont_activ_enclosure
+    tracks = template.STRAP_TRACKS[name] | template.DATA_TRACKS[name]
+
+    # STACK DIFFUSION
+    stack_width, length = sizes.size_nm(name, "MN_RS0")
+    n_low, n_high = template.NMOS_TOP - stack_width, template.NMOS_TOP
+    last_dyn = FIRST_DYN + 4 * GROUP
+    canvas.box("Activ", FIRST_DYN - edge, n_low, last_dyn + edge, n_high)
+
+    # DYN AND VSS COLUMNS
+    for x in range(FIRST_DYN, last_dyn + 1, GROUP):
+        canvas.column(x, n_high - 680, n_high, "DYN", reach_high=DYN_BAR[1])
+    for x in range(FIRST_DYN + GROUP // 2, last_dyn, GROUP):
+        canvas.column(x, n_low, n_low + 340, "VSS", reach_low=-half_rail)
+    canvas.box("Metal1", PULLUP_DRAIN - half, DYN_BAR[0], KEEPER_DRAIN + half, DYN_BAR[1], "DYN")
+
+    # STACK GATES AND PINS
+    # Select gates take the upper row of contacts and data gates the lower, so
+    # each row has a contact every other gate and the stems pass between them.
+    via_half = r.via1_size // 2 + r.via1_m1_endcap
+    pad_half = half + r.cont_m1_endcap
+    for x, pin, row, free_side in _stack_gates(canvas, length):
+        head = half + r.cont_poly_enclosure
+        canvas.gate(x, length, n_low - r.poly_endcap, row + head)
+        track = tracks[pin]
+        pad = [min(x - pad_half, track - via_half), max(x + pad_half, track + via_half), row - 105, row + 105]
+        grow = max(0, PAD_LENGTH - (pad[1] - pad[0]))
+        if free_side > 0:
+            pad[1] += grow
+        else:
+            pad[0] -= grow
+        canvas.poly_contact(x, row, pin, pad=pad)
+
+    # PULL-UP AND KEEPER
+    pull_width, _ = sizes.size_nm(name, "MP_PU")
+    keeper_width, _ = sizes.size_nm(name, "MP_K")
+    reach = canvas.sd_reach(length)
+    up_gate, up_source = PULLUP_DRAIN + reach, PULLUP_DRAIN + 2 * reach
+    canvas.box("Activ", PULLUP_DRAIN - edge, PMOS_BOTTOM, up_source + edge, PMOS_BOTTOM + pull_width)
+    canvas.gate(up_gate, length, PMOS_BOTTOM - r.poly_endcap, PMOS_HEAD_Y)
+    canvas.column(PULLUP_DRAIN, PMOS_BOTTOM, PMOS_BOTTOM + pull_width, "DYN", reach_low=DYN_BAR[0])
+    canvas.column(up_source, PMOS_BOTTOM, PMOS_BOTTOM + pull_width, "VDD", reach_high=template.HEIGHT + half_rail)
+    x_contact = up_source - half - r.m1_space - half
+    canvas.poly_contact(x_contact, PMOS_HEAD_Y, "PN",
+                        pad=(template.SITE - via_half, x_contact + half,
+                             PMOS_HEAD_Y - half - r.cont_m1_endcap, PMOS_HEAD_Y + half + r.cont_m1_endcap))
+
+    # The keeper is narrower than a contact with its enclosure, so its source and
+    # drain widen beyond a poly-to-activ space from the gate.
+    widened = r.cont_size + 2 * r.cont_activ_enclosure
+    keep_reach = half + r.cont_activ_enclosure + r.poly_activ_space + length // 2
+    keep_gate, keep_source = KEEPER_DRAIN - keep_reach, KEEPER_DRAIN - 2 * keep_reach
+    canvas.box("Activ", keep_gate - length // 2 - r.poly_activ_space, PMOS_BOTTOM,
+               keep_gate + length - length // 2 + r.poly_activ_space, PMOS_BOTTOM + keeper_width)
+    for x in (keep_source, KEEPER_DRAIN):
+        canvas.box("Activ", x - edge, PMOS_BOTTOM, x + edge, PMOS_BOTTOM + widened)
+    canvas.gate(keep_gate, length, PMOS_BOTTOM - r.poly_endcap, PMOS_HEAD_Y)
+    canvas.column(KEEPER_DRAIN, PMOS_BOTTOM, PMOS_BOTTOM + widened, "DYN", reach_low=DYN_BAR[0])
+    canvas.column(keep_source, PMOS_BOTTOM, PMOS_BOTTOM + widened, "VDD", reach_high=template.HEIGHT + half_rail)
+    x_contact = keep_source + half + r.m1_space + half
+    canvas.poly_contact(x_contact, PMOS_HEAD_Y, "KN",
+                        pad=(x_contact - half, KEEPER_DRAIN + via_half,
+                             PMOS_HEAD_Y - half - r.cont_m1_endcap, PMOS_HEAD_Y + half + r.cont_m1_endcap))
+
+    # DYN PIN
+    via_side = r.via1_size // 2 + r.via1_m1_side
+    canvas.box("Metal1", KEEPER_DRAIN - via_side, DYN_BAR[1] + 200, KEEPER_DRAIN + via_side, PMOS_BOTTOM - 200, "DYN")
+    return canvas.finish()

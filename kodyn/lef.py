@@ -1,0 +1,55 @@
+import klayout.db as db
+
+
+
+def _um(value):
+    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    return text if text != "-0" else "0"
+
+
+def _rects(region):
+    pieces = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    return sorted((p.bbox() for p in pieces.each()), key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def _rect_lines(region, indent):
+    return [f"{indent}RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(region)]
+
+
+def macro(canvas, kind="CORE"):
+    """LEF MACRO text of a finished leaf canvas."""
+    lines = [
+        f"MACRO {canvas.name}",
+        f"  CLASS {kind} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {canvas.name} 0 0 ;",
+        f"  SIZE {_um(canvas.width)} BY {_um(canvas.height)} ;",
+        "  SYMMETRY X Y ;",
+        "  SITE CoreSite ;",
+    ]
+    for net, direction in canvas.ports.items():
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(net, "SIGNAL")
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += _rect_lines(canvas.metal1[net], "        ")
+        lines += ["    END", f"  END {net}"]
+    inner = db.Region()
+    for net, region in canvas.metal1.items():
+        if net not in canvas.ports:
+            inner += region
+    if not inner.is_empty():
+        lines += ["  OBS", "    LAYER Metal1 ;"] + _rect_lines(inner, "      ") + ["  END"]
+    lines.append(f"END {canvas.name}")
+    return lines
+
+
+def write(path, canvases):
+    header = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    body = []
+    for canvas in canvases:
+        kind = "CORE WELLTAP" if canvas.name == "kodyn_tap" else "CORE"
+        body += macro(canvas, kind) + [""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(header + body + ["END LIBRARY", ""]))

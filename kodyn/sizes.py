@@ -1,0 +1,28 @@
+# Width and length in um of every device, by cell and CDL instance name.
+SIZES = {
+    "kodyn_dyn8": {
+        **{f"MN_RS{i}": (0.90, 0.13) for i in range(8)},
+        **{f"MN_D{i}": (0.90, 0.13) for i in range(8)},
+        "MP_PU": (0.40, 0.13),
+        "MP_K": (0.22, 0.13),
+    },
+    "kodyn_cpg": {
+        "MN_DLY1": (0.30, 0.35), "MP_DLY1": (0.45, 0.35),
+        "MN_DLY2": (0.30, 0.35), "MP_DLY2": (0.45, 0.35),
+        "MN_DLY3": (0.30, 0.35), "MP_DLY3": (0.45, 0.35),
+        "MN_CLK": (0.90, 0.13), "MN_CLKI": (0.90, 0.13), "MN_FB": (0.90, 0.13),
+        "MP_CLK": (0.40, 0.13), "MP_CLKI": (0.40, 0.13), "MP_FB": (0.40, 0.13),
+    },
+    "kodyn_out_x2": {
+        "MN": (1.48, 0.13),
+        "MP": (2.24, 0.13),
+    },
+    "kodyn_tap": {},
+}
+
+FINGERS = {("kodyn_out_x2", "MN"): 2, ("kodyn_out_x2", "MP"): 2}
+
+
+def size_nm(cell, device):
+    width, length = SIZES[cell][device]
+    return int(round(width * 1000)), int(round(length * 1000))

@@ -1,0 +1,111 @@
+import dataclasses
+import functools
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+@dataclasses.dataclass(frozen=True)
+class Rules:
+    activ_width: int
+    activ_space: int
+    poly_width: int
+    poly_space: int
+    poly_endcap: int
+    poly_activ_space: int
+    sd_width: int
+    cont_size: int
+    cont_space: int
+    cont_activ_enclosure: int
+    cont_poly_enclosure: int
+    cont_m1_endcap: int
+    cont_gate_space: int
+    polycont_activ_space: int
+    m1_width: int
+    m1_space: int
+    via1_size: int
+    via1_space: int
+    via1_m1_side: int
+    via1_m1_endcap: int
+    via1_m2_side: int
+    via1_m2_endcap: int
+    m2_width: int
+    m2_space: int
+    m3_width: int
+    m3_space: int
+    nwell_activ_enclosure: int
+    nwell_nactiv_space: int
+    psd_activ_enclosure: int
+    psd_nactiv_space: int
+    psd_ngate_space: int
+
+
+@functools.lru_cache(maxsize=None)
+def rules():
+    try:
+        from c4m.pdk import ihpsg13g2
+    except ImportError as error:
+        raise KitError(f"c4m-pdk-ihpsg13g2 is not installed: {error}") from error
+    prims = ihpsg13g2.tech.primitives
+    spacing = {}
+    for prim in prims:
+        if type(prim).__name__ == "Spacing":
+            for first in prim.primitives1:
+                for second in prim.primitives2:
+                    spacing[(first.name, second.name)] = prim.min_space
+    gate = prims["lvmosgate"]
+    cont, via1 = prims["Cont"], prims["Via1"]
+    activ = prims["Activ"]
+
+    # Enclosure values are (side, endcap) pairs where the kit gives two.
+    def pair(enclosure):
+        spec = enclosure.spec
+        return tuple(spec) if isinstance(spec, tuple) else (spec, spec)
+
+    return Rules(
+        activ_width=nm(activ.min_width),
+        activ_space=nm(activ.min_space),
+        poly_width=nm(prims["GatPoly"].min_width),
+        poly_space=nm(prims["GatPoly"].min_space),
+        poly_endcap=nm(gate.min_polyactive_extension),
+        poly_activ_space=nm(spacing[("Activ", "GatPoly")]),
+        sd_width=nm(gate.min_sd_width),
+        cont_size=nm(cont.width),
+        cont_space=nm(cont.min_space),
+        cont_activ_enclosure=nm(pair(cont.min_bottom_enclosure[0])[0]),
+        cont_poly_enclosure=nm(pair(cont.min_bottom_enclosure[1])[0]),
+        cont_m1_endcap=nm(pair(cont.min_top_enclosure[0])[1]),
+        cont_gate_space=nm(gate.min_contactgate_space),
+        polycont_activ_space=nm(spacing[("Cont", "Activ")]),
+        m1_width=nm(prims["Metal1"].min_width),
+        m1_space=nm(prims["Metal1"].min_space),
+        via1_size=nm(via1.width),
+        via1_space=nm(via1.min_space),
+        via1_m1_side=nm(pair(via1.min_bottom_enclosure[0])[0]),
+        via1_m1_endcap=nm(pair(via1.min_bottom_enclosure[0])[1]),
+        via1_m2_side=nm(pair(via1.min_top_enclosure[0])[0]),
+        via1_m2_endcap=nm(pair(via1.min_top_enclosure[0])[1]),
+        m2_width=nm(prims["Metal2"].min_width),
+        m2_space=nm(prims["Metal2"].min_space),
+        m3_width=nm(prims["Metal3"].min_width),
+        m3_space=nm(prims["Metal3"].min_space),
+        nwell_activ_enclosure=nm(pair(activ.min_well_enclosure[0])[0]),
+        nwell_nactiv_space=nm(pair(activ.min_substrate_enclosure)[0]),
+        psd_activ_enclosure=nm(pair(activ.min_implant_enclosure[0])[0]),
+        psd_nactiv_space=nm(spacing[("Activ", "pSD")]),
+        psd_ngate_space=nm(spacing[("gate:mosfet:sg13g2_lv_nmos", "pSD")]),
+    )
+
+
+@functools.lru_cache(maxsize=None)
+def layers():
+    from c4m.pdk import ihpsg13g2
+    table = dict(ihpsg13g2.gds_layers)
+    for name, number in ihpsg13g2.textgds_layers.items():
+        table[name.replace(".pin", ".text")] = number
+    return table

@@ -1,0 +1,47 @@
+HEIGHT = 3780
+SITE = 480
+RAIL_WIDTH = 440
+M2_PITCH = 480
+M3_PITCH = 420
+
+NWELL_BOTTOM = 1750
+NWELL_OVER_TOP = 390
+NWELL_OVER_SIDE = 240
+PSD_BOTTOM = 1760
+PSD_TOP = 3600
+PSD_OVER_SIDE = 70
+PSD_TIE_HALF = 180
+
+NMOS_BOTTOM = 480
+NMOS_TOP = 1380
+PMOS_BOTTOM = 2060
+PMOS_TOP = 3420
+BAND_Y = 1600
+
+TAP_REACH = 18000
+MAX_ROW_CELL_WIDTH = 19000
+SIDE_MARGIN = 105
+
+# METAL3 DATA TRACKS
+# Local y of each bit signal in an R0 slice. D0 takes the track on the slice
+# edge, which two mirrored slices share; in an MX slice it moves to the VDD edge.
+M3_TRACKS = {"D0": 0, "D1": 420, "D2": 840, "D3": 1260, "Y": 1680,
+             "D4": 2100, "D5": 2520, "D6": 2940, "D7": 3360}
+
+# METAL2 STRAP TRACKS
+STRAP_TRACKS = {
+    "kodyn_cpg": {"CLK": 3840},
+    "kodyn_dyn8": {f"RS{i}": x for i, x in enumerate((960, 2400, 2880, 4320, 4800, 6240, 6720, 8160))},
+}
+DATA_TRACKS = {
+    "kodyn_dyn8": {f"D{i}": x for i, x in enumerate((1440, 1920, 3360, 3840, 5280, 5760, 7200, 7680))},
+}
+
+# METAL2 TRACKS OF THE OTHER PINS
+PIN_TRACKS = {
+    "kodyn_cpg": {"CLK": 3840, "FB": 5280, "PN": 4800},
+    "kodyn_dyn8": {"PN": 480, "KN": 8640, "DYN": 8640},
+    "kodyn_out_x2": {"A": 480, "Y": 960},
+}
+
+WIDTHS = {"kodyn_cpg": 5760, "kodyn_dyn8": 9120, "kodyn_out_x2": 1920, "kodyn_tap": 960}

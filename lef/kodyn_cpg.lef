@@ -1,0 +1,80 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO kodyn_cpg
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kodyn_cpg 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.37 1.47 3.53 1.495 ;
+        RECT 3.93 1.47 4.09 1.73 ;
+        RECT 3.37 1.495 3.93 1.705 ;
+        RECT 3.37 1.705 3.53 1.73 ;
+    END
+  END CLK
+  PIN FB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.12 2.55 5.47 2.81 ;
+    END
+  END FB
+  PIN PN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.29 0.76 5.45 2.34 ;
+        RECT 4.27 1.495 5.29 1.705 ;
+        RECT 4.27 1.705 4.43 2.34 ;
+    END
+  END PN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.76 2.18 3.92 3.56 ;
+        RECT 4.78 2.18 4.94 3.56 ;
+        RECT 1.28 2.23 1.44 3.56 ;
+        RECT 2.52 2.23 2.68 3.56 ;
+        RECT 0 3.56 5.76 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 1.28 0.22 1.44 0.76 ;
+        RECT 2.52 0.22 2.68 0.76 ;
+        RECT 3.76 0.22 3.92 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.55 0.5 0.71 3.15 ;
+      RECT 1.79 0.5 1.95 2.34 ;
+      RECT 3.03 0.5 3.19 2.34 ;
+      RECT 0.89 1.47 1.05 1.495 ;
+      RECT 2.13 1.47 2.29 1.495 ;
+      RECT 0.89 1.495 1.79 1.705 ;
+      RECT 2.13 1.495 3.03 1.705 ;
+      RECT 0.89 1.705 1.05 1.73 ;
+      RECT 2.13 1.705 2.29 1.73 ;
+  END
+END kodyn_cpg
+
+END LIBRARY

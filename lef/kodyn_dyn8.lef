@@ -1,0 +1,199 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO kodyn_dyn8
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN kodyn_dyn8 0 0 ;
+  SIZE 9.12 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN RS0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 1.975 1.255 2.185 ;
+    END
+  END RS0
+  PIN RS1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.105 1.975 2.545 2.185 ;
+    END
+  END RS1
+  PIN RS2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.735 1.975 3.175 2.185 ;
+    END
+  END RS2
+  PIN RS3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.025 1.975 4.465 2.185 ;
+    END
+  END RS3
+  PIN RS4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.655 1.975 5.095 2.185 ;
+    END
+  END RS4
+  PIN RS5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.945 1.975 6.385 2.185 ;
+    END
+  END RS5
+  PIN RS6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.575 1.975 7.015 2.185 ;
+    END
+  END RS6
+  PIN RS7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.865 1.975 8.305 2.185 ;
+    END
+  END RS7
+  PIN D0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.145 1.495 1.585 1.705 ;
+    END
+  END D0
+  PIN D1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.775 1.495 2.215 1.705 ;
+    END
+  END D1
+  PIN D2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.065 1.495 3.505 1.705 ;
+    END
+  END D2
+  PIN D3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.695 1.495 4.135 1.705 ;
+    END
+  END D3
+  PIN D4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.985 1.495 5.425 1.705 ;
+    END
+  END D4
+  PIN D5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.615 1.495 6.055 1.705 ;
+    END
+  END D5
+  PIN D6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.905 1.495 7.345 1.705 ;
+    END
+  END D6
+  PIN D7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.535 1.495 7.975 1.705 ;
+    END
+  END D7
+  PIN PN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 3.08 0.73 3.34 ;
+    END
+  END PN
+  PIN KN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.33 3.08 8.785 3.34 ;
+    END
+  END KN
+  PIN DYN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.64 0.76 0.8 1.02 ;
+        RECT 2.56 0.76 2.72 1.02 ;
+        RECT 4.48 0.76 4.64 1.02 ;
+        RECT 6.4 0.76 6.56 1.02 ;
+        RECT 8.32 0.76 8.48 1.02 ;
+        RECT 0.4 1.02 8.56 1.31 ;
+        RECT 8.56 1.02 8.72 1.51 ;
+        RECT 0.4 1.31 0.56 2.87 ;
+        RECT 8.535 1.51 8.745 2.39 ;
+        RECT 8.56 2.39 8.72 2.87 ;
+    END
+  END DYN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.99 2.61 8.15 3.56 ;
+        RECT 0.91 2.71 1.07 3.56 ;
+        RECT 0 3.56 9.12 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 9.12 0.22 ;
+        RECT 1.6 0.22 1.76 0.76 ;
+        RECT 3.52 0.22 3.68 0.76 ;
+        RECT 5.44 0.22 5.6 0.76 ;
+        RECT 7.36 0.22 7.52 0.76 ;
+    END
+  END VSS
+END kodyn_dyn8
+
+END LIBRARY
