@@ -39,7 +39,7 @@ DATA_TRACKS = {
 
 # METAL2 TRACKS OF THE OTHER PINS
 PIN_TRACKS = {
-    "kodyn_cpg": {"CLK": 3840, "FB": 5280, "PN": 4800},
+    "kodyn_cpg": {"FB": 5280, "PN": 4800},
     "kodyn_dyn8": {"PN": 480, "KN": 8640, "DYN": 8640},
     "kodyn_out_x2": {"A": 480, "Y": 960},
 }

@@ -1,0 +1,266 @@
+Slice template
+==============
+
+Every Kodyn leaf cell is one row of the kit's CoreSite, 3.78 um tall, so it shares
+rows, rails and the router's grid with sg13g2_stdcell. A bit of the macro is one
+slice, and slices alternate R0 and MX so that neighbours share their rails. The
+leaf cells are tapless, and kodyn_tap ties the wells.
+
+The numbers below are the final template of the first release. They were
+confirmed by the kit's DRC and by signoff's abutment check on the four cells of
+the first step, run by ``make check``. The tests in ``tests/test_template.py`` read
+this page and hold the generated cells to it.
+
+Rows and wells
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - slice height
+     - 3.78 um
+   * - bit pitch
+     - 3.78 um
+   * - site width
+     - 0.48 um
+   * - rail width
+     - 0.44 um
+   * - VSS rail centre
+     - 0 um
+   * - VDD rail centre
+     - 3.78 um
+   * - NWell lower edge
+     - 1.75 um
+   * - NWell past the top edge
+     - 0.39 um
+   * - NWell past a side
+     - 0.24 um
+   * - pSD over the PMOS, lower edge
+     - 1.76 um
+   * - pSD over the PMOS, upper edge
+     - 3.6 um
+   * - pSD stripe under VSS, half height
+     - 0.18 um
+   * - pSD past a side
+     - 0.07 um
+   * - NMOS diffusion, lowest point
+     - 0.48 um
+   * - NMOS diffusion, highest point
+     - 1.38 um
+   * - PMOS diffusion, lowest point
+     - 2.06 um
+   * - greatest distance from a tap
+     - 18 um
+   * - largest row cell width
+     - 19 um
+
+The rails are Metal1, centred on the slice edges as in the kit's cells. They are
+the only shapes of a leaf cell that reach its left or right side, apart from the
+tie diffusion that runs under the rails in kodyn_tap. The NMOS diffusion keeps
+0.3 um from the pSD stripe under VSS, which the kit's cells draw along every row
+(rule pSD.j), and the NWell edge keeps 0.31 um from it (NW.d).
+
+Within kodyn_tap the ties are ntap1 and ptap1 stripes under the rails, with their
+contacts on the 0.48 um grid of the kit's rail contacts, so that a tap meets a kit
+cell in any row above or below. No point of a slice is more than 18 um from a
+tap, inside the 20 um of rule LU.a. The largest row cell is 19 um wide, so two
+tapless cells side by side still reach a tap.
+
+Router grid
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Direction
+     - Pitch
+     - Offset
+   * - Metal1
+     - horizontal
+     - 0.42 um
+     - 0 um
+   * - Metal2
+     - vertical
+     - 0.48 um
+     - 0 um
+   * - Metal3
+     - horizontal
+     - 0.42 um
+     - 0 um
+   * - Metal4
+     - vertical
+     - 0.48 um
+     - 0 um
+
+This is the grid of the kit's technology LEF. A block that uses the macro sets its
+own MAKE_TRACKS to it, because the flow's stock track file swaps the Metal2 and
+Metal3 pitches, and places the core and the macro on multiples of 0.42 um in y.
+Metal1 has 6 usable horizontal tracks between the 0.44 um rails (M1.b).
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Sites
+   * - kodyn_tap
+     - 0.96 um
+     - 2
+   * - kodyn_cpg
+     - 5.76 um
+     - 12
+   * - kodyn_dyn8
+     - 9.12 um
+     - 19
+   * - kodyn_out_x2
+     - 1.92 um
+     - 4
+
+A slice is kodyn_tap, kodyn_cpg, kodyn_dyn8, kodyn_out_x2 and kodyn_tap, 18.72 um
+over the outer sides of the taps, with 16.8 um of tapless cells between them.
+
+Metal2 straps
+-------------
+
+The macro draws CLK and RS0 to RS7 as Metal2 straps through every slice. The leaf
+cells draw no Metal2, so the strap tracks are free in each of them, and each
+strap meets its pin's Metal1 where a Via1 lands. Positions are from the cell's
+left side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Strap
+     - x
+   * - kodyn_cpg
+     - CLK
+     - 3.84 um
+   * - kodyn_dyn8
+     - RS0
+     - 0.96 um
+   * - kodyn_dyn8
+     - RS1
+     - 2.4 um
+   * - kodyn_dyn8
+     - RS2
+     - 2.88 um
+   * - kodyn_dyn8
+     - RS3
+     - 4.32 um
+   * - kodyn_dyn8
+     - RS4
+     - 4.8 um
+   * - kodyn_dyn8
+     - RS5
+     - 6.24 um
+   * - kodyn_dyn8
+     - RS6
+     - 6.72 um
+   * - kodyn_dyn8
+     - RS7
+     - 8.16 um
+
+Pins
+----
+
+Every other pin is Metal1 with room for a Via1 on the Metal2 track below. The data
+pins of kodyn_dyn8 take the tracks between the straps, where the macro drops a
+short Metal2 stub from the pin's Metal3 track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - x
+   * - kodyn_cpg
+     - FB
+     - 5.28 um
+   * - kodyn_cpg
+     - PN
+     - 4.8 um
+   * - kodyn_dyn8
+     - D0
+     - 1.44 um
+   * - kodyn_dyn8
+     - D1
+     - 1.92 um
+   * - kodyn_dyn8
+     - D2
+     - 3.36 um
+   * - kodyn_dyn8
+     - D3
+     - 3.84 um
+   * - kodyn_dyn8
+     - D4
+     - 5.28 um
+   * - kodyn_dyn8
+     - D5
+     - 5.76 um
+   * - kodyn_dyn8
+     - D6
+     - 7.2 um
+   * - kodyn_dyn8
+     - D7
+     - 7.68 um
+   * - kodyn_dyn8
+     - PN
+     - 0.48 um
+   * - kodyn_dyn8
+     - KN
+     - 8.64 um
+   * - kodyn_dyn8
+     - DYN
+     - 8.64 um
+   * - kodyn_out_x2
+     - A
+     - 0.48 um
+   * - kodyn_out_x2
+     - Y
+     - 0.96 um
+
+KN and DYN share the track at 8.64 um at different heights, KN above the pull-up
+and keeper, DYN below them.
+
+Metal3 tracks
+-------------
+
+A slice has 9 Metal3 tracks at 0.42 um. D0 to D7 come in from the macro's left
+edge to their pins, and Y leaves on its track to the right edge. Heights are local
+to an R0 slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - y
+   * - D0
+     - 0 um
+   * - D1
+     - 0.42 um
+   * - D2
+     - 0.84 um
+   * - D3
+     - 1.26 um
+   * - Y
+     - 1.68 um
+   * - D4
+     - 2.1 um
+   * - D5
+     - 2.52 um
+   * - D6
+     - 2.94 um
+   * - D7
+     - 3.36 um
+
+The track on the VSS edge is shared by two mirrored slices, so D0 takes it in R0
+slices and moves to the track on the VDD edge in MX slices. Y keeps to the middle
+track, clear of the supply vias that join the rails to the Metal4 stripes right
+of kodyn_dyn8.

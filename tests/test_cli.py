@@ -1,0 +1,78 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def run(*args, env=None):
+    environment = dict(os.environ) if env is None else env
+    return subprocess.run([sys.executable, "-m", "kodyn", *args], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_one_cell_writes_its_views(tmp_path):
+    out = tmp_path / "leaf"
+    result = run("leaf", "--cell", "out_x2", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in out.iterdir()) == [
+        "kodyn_out_x2.cdl", "kodyn_out_x2.gds", "kodyn_out_x2.lef", "kodyn_out_x2.v"]
+
+
+def test_unknown_cell_fails_in_one_line(tmp_path):
+    out = tmp_path / "leaf"
+    result = run("leaf", "--cell", "nand9", "--out", str(out))
+    assert result.returncode != 0
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert "unknown cell" in result.stderr
+    assert not out.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_cell_not_built_yet_is_named(tmp_path):
+    result = run("leaf", "--cell", "sfld8", "--out", str(tmp_path / "leaf"))
+    assert result.returncode != 0
+    assert result.stderr.strip() == "kodyn: kodyn_sfld8 is not built yet"
+
+
+def test_missing_pdk_root_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = run("leaf", "--cell", "tap", "--out", str(tmp_path / "leaf"), env=env)
+    assert result.returncode != 0
+    assert result.stderr.strip() == "kodyn: PDK_ROOT is not set"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_pdk_root_without_the_kit_fails(tmp_path):
+    (tmp_path / "nokit").mkdir()
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    result = run("leaf", "--cell", "tap", "--out", str(tmp_path / "leaf"), env=env)
+    assert result.returncode != 0
+    assert "holds no ihp-sg13g2" in result.stderr
+    assert not (tmp_path / "leaf").exists()
+
+
+def test_unwritable_out_leaves_nothing(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    result = run("leaf", "--all", "--out", str(blocker / "leaf"))
+    assert result.returncode != 0
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert result.stderr.startswith("kodyn: cannot write")
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["file"]
+
+
+def test_read_only_out_leaves_nothing(tmp_path):
+    out = tmp_path / "leaf"
+    out.mkdir()
+    out.chmod(0o500)
+    try:
+        if os.access(out, os.W_OK):
+            return
+        result = run("leaf", "--all", "--out", str(out))
+        assert result.returncode != 0
+        assert list(out.iterdir()) == []
+        assert sorted(p.name for p in tmp_path.iterdir()) == ["leaf"]
+    finally:
+        out.chmod(0o700)

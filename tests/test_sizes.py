@@ -1,0 +1,40 @@
+import pathlib
+import re
+
+import pytest
+
+from kodyn import sizes
+
+CELLS = pathlib.Path(__file__).resolve().parent.parent / "cells"
+DEVICE = re.compile(r"(?P<name>M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(?P<model>sg13_lv_[np]mos)\s+w=(?P<w>[0-9.]+)u\s+l=(?P<l>[0-9.]+)u\s*$", re.I)
+
+
+def cdl_devices(text):
+    """W and L in nm of each transistor of a hand-written CDL subcircuit."""
+    devices = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith(("*", ".")):
+            continue
+        if line.upper().startswith("X"):
+            continue
+        match = DEVICE.fullmatch(line.strip())
+        if not match:
+            raise ValueError(f"unread CDL line: {line!r}")
+        devices[match["name"]] = (round(float(match["w"]) * 1000), round(float(match["l"]) * 1000))
+    return devices
+
+
+@pytest.mark.parametrize("cell", sorted(sizes.SIZES))
+def test_cdl_matches_the_sizes_the_generator_reads(cell):
+    devices = cdl_devices((CELLS / f"{cell}.cdl").read_text())
+    assert devices == {device: sizes.size_nm(cell, device) for device in sizes.SIZES[cell]}
+
+
+def test_a_changed_width_is_seen():
+    text = "MN Y A VSS VSS sg13_lv_nmos w=1.49u l=0.13u\nMP Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u\n"
+    assert cdl_devices(text) != {device: sizes.size_nm("kodyn_out_x2", device) for device in ("MN", "MP")}
+
+
+def test_garbled_line_fails():
+    with pytest.raises(ValueError):
+        cdl_devices("MN Y A VSS VSS sg13_lv_nmos w=1.48 l=0.13u\n")
