@@ -18,8 +18,13 @@ signoff: leaf
 check:
 	PYTHON=$(PYTHON) bash tools/check
 
+KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
 flexcell-trial:
 	$(PYTHON) tools/flexcell_trial.py --out build/flexcell
+	$(KIT_PYTHON) $(KIT_DRC) --path=build/flexcell/inv_x1.gds --topcell=inv_x1 \
+		--run_dir=build/flexcell/drc --mp=1 --no_density
 
 clean:
 	rm -rf build
