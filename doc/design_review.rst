@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of Kodyn was reviewed before any layout, and each finding changed the
-plan or the locked limits. This table is the project's own record of those
-findings. It names, for each, what covers it now, or the step that will. A row
-is closed only when the named test or run exists and passes.
+The findings below come from the design review of the plan, made before any
+layout, and each of them changed the plan or the locked limits. This table is
+the project's own record of those findings. It names, for each, what covers it
+now, or the step that will. A row is closed only when the named test or run
+exists and passes.
 
 .. list-table::
    :header-rows: 1
