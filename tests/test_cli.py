@@ -63,16 +63,8 @@ def test_unwritable_out_leaves_nothing(tmp_path):
     assert sorted(p.name for p in tmp_path.iterdir()) == ["file"]
 
 
-def test_read_only_out_leaves_nothing(tmp_path):
-    out = tmp_path / "leaf"
-    out.mkdir()
-    out.chmod(0o500)
-    try:
-        if os.access(out, os.W_OK):
-            return
-        result = run("leaf", "--all", "--out", str(out))
-        assert result.returncode != 0
-        assert list(out.iterdir()) == []
-        assert sorted(p.name for p in tmp_path.iterdir()) == ["leaf"]
-    finally:
-        out.chmod(0o700)
+def test_out_where_nobody_may_write_fails():
+    result = run("leaf", "--all", "--out", "/proc/kodyn/leaf")
+    assert result.returncode != 0
+    assert result.stderr.startswith("kodyn: cannot write /proc/kodyn/leaf")
+    assert len(result.stderr.strip().splitlines()) == 1
