@@ -5,9 +5,11 @@ import shutil
 import sys
 import tempfile
 
+from kodyn import lef
+from kodyn.leaf import BUILDERS
+
 KIT = "ihp-sg13g2"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BUILT = ("tap", "cpg", "dyn8", "out_x2")
 NOT_BUILT = ("sfld8", "ifb8", "out_x4", "clkbuf", "seldrv", "end", "fill",
              "cpgmux8_x2", "sfldmux8_x2", "ifbmux8_x2")
 
@@ -37,12 +39,12 @@ def _check_kit():
 
 def _cells(args):
     if args.all:
-        return list(BUILT)
+        return list(BUILDERS)
     name = args.cell.removeprefix("kodyn_")
     if name in NOT_BUILT:
         raise UsageError(f"kodyn_{name} is not built yet")
-    if name not in BUILT:
-        raise UsageError(f"unknown cell {args.cell!r} (built: {', '.join(BUILT)})")
+    if name not in BUILDERS:
+        raise UsageError(f"unknown cell {args.cell!r} (built: {', '.join(BUILDERS)})")
     return [name]
 
 
@@ -57,9 +59,6 @@ def _staging(out):
 
 
 def leaf(args):
-    from kodyn import lef
-    from kodyn.leaf import BUILDERS
-
     _check_kit()
     names = _cells(args)
     staging = _staging(args.out)

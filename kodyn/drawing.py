@@ -106,6 +106,11 @@ class Canvas:
         high = reach_high if reach_high is not None else top + r.cont_m1_endcap
         self.box("Metal1", x - half, low, x + half, high, net)
 
+    def area_length(self, height):
+        """Least length of a Metal1 pad of this height that meets the minimum area."""
+        length = -(-self.rules.m1_area // height)
+        return length + (-length) % 5
+
     def mirror(self):
         """Mirror the drawing about the cell's vertical centre line."""
         flip = db.Trans(db.Trans.M90, self.width, 0)

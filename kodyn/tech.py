@@ -27,6 +27,7 @@ class Rules:
     cont_gate_space: int
     polycont_activ_space: int
     m1_width: int
+    m1_area: int
     m1_space: int
     via1_size: int
     via1_space: int
@@ -83,6 +84,7 @@ def rules():
         cont_gate_space=nm(gate.min_contactgate_space),
         polycont_activ_space=nm(spacing[("Cont", "Activ")]),
         m1_width=nm(prims["Metal1"].min_width),
+        m1_area=int(round(prims["Metal1"].min_area * 1e6)),
         m1_space=nm(prims["Metal1"].min_space),
         via1_size=nm(via1.width),
         via1_space=nm(via1.min_space),

@@ -14,7 +14,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 1.975 1.255 2.185 ;
+        RECT 0.815 1.975 1.245 2.185 ;
     END
   END RS0
   PIN RS1
@@ -22,7 +22,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.105 1.975 2.545 2.185 ;
+        RECT 2.115 1.975 2.545 2.185 ;
     END
   END RS1
   PIN RS2
@@ -30,7 +30,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.735 1.975 3.175 2.185 ;
+        RECT 2.735 1.975 3.165 2.185 ;
     END
   END RS2
   PIN RS3
@@ -38,7 +38,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.025 1.975 4.465 2.185 ;
+        RECT 4.035 1.975 4.465 2.185 ;
     END
   END RS3
   PIN RS4
@@ -46,7 +46,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.655 1.975 5.095 2.185 ;
+        RECT 4.655 1.975 5.085 2.185 ;
     END
   END RS4
   PIN RS5
@@ -54,7 +54,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.945 1.975 6.385 2.185 ;
+        RECT 5.955 1.975 6.385 2.185 ;
     END
   END RS5
   PIN RS6
@@ -62,7 +62,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.575 1.975 7.015 2.185 ;
+        RECT 6.575 1.975 7.005 2.185 ;
     END
   END RS6
   PIN RS7
@@ -70,7 +70,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.865 1.975 8.305 2.185 ;
+        RECT 7.875 1.975 8.305 2.185 ;
     END
   END RS7
   PIN D0
@@ -78,7 +78,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.145 1.495 1.585 1.705 ;
+        RECT 1.155 1.495 1.585 1.705 ;
     END
   END D0
   PIN D1
@@ -86,7 +86,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 1.495 2.215 1.705 ;
+        RECT 1.775 1.495 2.205 1.705 ;
     END
   END D1
   PIN D2
@@ -94,7 +94,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.065 1.495 3.505 1.705 ;
+        RECT 3.075 1.495 3.505 1.705 ;
     END
   END D2
   PIN D3
@@ -102,7 +102,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.695 1.495 4.135 1.705 ;
+        RECT 3.695 1.495 4.125 1.705 ;
     END
   END D3
   PIN D4
@@ -110,7 +110,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.985 1.495 5.425 1.705 ;
+        RECT 4.995 1.495 5.425 1.705 ;
     END
   END D4
   PIN D5
@@ -118,7 +118,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.615 1.495 6.055 1.705 ;
+        RECT 5.615 1.495 6.045 1.705 ;
     END
   END D5
   PIN D6
@@ -126,7 +126,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.905 1.495 7.345 1.705 ;
+        RECT 6.915 1.495 7.345 1.705 ;
     END
   END D6
   PIN D7
@@ -134,7 +134,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.535 1.495 7.975 1.705 ;
+        RECT 7.535 1.495 7.965 1.705 ;
     END
   END D7
   PIN PN

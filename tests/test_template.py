@@ -66,13 +66,10 @@ def test_only_rails_reach_a_side(cells, template_doc):
         rails = db.Region([db.Box(0, -half, canvas.width, half), db.Box(0, height - half, canvas.width, height + half)])
         sides = db.Region([db.Box(-10, -10**5, 0, 10**5), db.Box(canvas.width, -10**5, canvas.width + 10, 10**5)])
         for layer in ("Metal1", "Metal2", "Metal3", "Via1", "Via2", "Cont", "GatPoly", "Activ"):
-            shapes = layer_region(canvas, layer)
-            if layer == "Activ" and name == "kodyn_tap":
+            shapes = layer_region(canvas, layer).merged()
+            if layer == "Metal1" or (layer == "Activ" and name == "kodyn_tap"):
                 shapes -= rails
-            touching = shapes.merged().interacting(sides)
-            if layer == "Metal1":
-                touching = touching - rails
-                touching = touching.merged().interacting(sides)
+            touching = shapes.interacting(sides)
             assert touching.is_empty(), f"{name} {layer}: {touching}"
 
 

@@ -9,16 +9,17 @@ from pdkmaster.io.klayout import export2db
 parser = argparse.ArgumentParser(description="c4m-flexcell's inv_x1 on a chosen canvas, for the kit's DRC")
 parser.add_argument("--height", type=float, default=3.78)
 parser.add_argument("--well", type=float, default=1.89, help="NWell edge height in um")
+parser.add_argument("--rail", type=float, default=1.12, help="rail width in um")
 parser.add_argument("--out", required=True)
 args = parser.parse_args()
 
 # CANVAS
-# Rails, grid and minimum widths are those of c4m-pdk-ihpsg13g2's own canvas;
-# only the height and the NWell edge change.
+# Grid and minimum widths are those of c4m-pdk-ihpsg13g2's own canvas; the
+# height, the NWell edge and the rail width are the trial's.
 canvas = factory.StdCellCanvas(
     tech=tech, nmos=stdcell._nmos, nmos_min_w=0.78, pmos=stdcell._pmos, pmos_min_w=0.78,
     cell_height=args.height, cell_horplacement_grid=0.80,
-    m1_vssrail_width=1.12, m1_vddrail_width=1.12, well_edge_height=args.well)
+    m1_vssrail_width=args.rail, m1_vddrail_width=args.rail, well_edge_height=args.well)
 
 # CELL
 lib = library.RoutingGaugeLibrary(name="FlexcellTrial", tech=tech, routinggauge=canvas.routinggauge)

@@ -98,7 +98,7 @@ def build():
     # FB INPUT
     fb_contact = n2_col - half - r.m1_space - half
     pad_left = template.WIDTHS[name] - template.PIN_TRACKS[name]["FB"] - r.via1_size // 2 - r.via1_m1_endcap
-    pad_left = min(pad_left, fb_contact + half - 350)
+    pad_left = min(pad_left, fb_contact + half - canvas.area_length(r.cont_size + 2 * r.cont_m1_endcap))
     canvas.poly_contact(fb_contact, TOP_HEAD_Y, "FB",
                         pad=(pad_left, fb_contact + half, TOP_HEAD_Y - half - r.cont_m1_endcap,
                              TOP_HEAD_Y + half + r.cont_m1_endcap))

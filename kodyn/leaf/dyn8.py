@@ -10,7 +10,6 @@ PMOS_BOTTOM = 2590
 PMOS_HEAD_Y = 3210
 PULLUP_DRAIN = 480
 KEEPER_DRAIN = 8640
-PAD_LENGTH = 440
 
 
 def _stack_gates(canvas, length):
@@ -65,7 +64,7 @@ def build():
         canvas.gate(x, length, n_low - r.poly_endcap, row + head)
         track = tracks[pin]
         pad = [min(x - pad_half, track - via_half), max(x + pad_half, track + via_half), row - 105, row + 105]
-        grow = max(0, PAD_LENGTH - (pad[1] - pad[0]))
+        grow = max(0, canvas.area_length(pad[3] - pad[2]) - (pad[1] - pad[0]))
         if free_side > 0:
             pad[1] += grow
         else:

@@ -33,7 +33,8 @@ the hand-written CDL in `cells/` to them.
 We tried c4m-flexcell 0.4.7 first, with `make flexcell-trial`. Its inv_x1 on
 c4m-pdk-ihpsg13g2's own 5.31 um canvas is clean in the kit's DRC. The same cell
 on a 3.78 um canvas, with the NWell edge at 1.89 um, has 7 violations (NW.d 5,
-Gat.d 2), and the other rail widths and well heights we tried gave 5 to 13. So
+Gat.d 2), and the other rail widths and well heights we tried with
+`tools/flexcell_trial.py --rail W --well H` gave 5 to 13. So
 no cell of this library could be taken from it, and each is drawn directly.
 
 - kodyn_tap: c4m-flexcell has no tie cell on our template. Ours keeps the kit's
