@@ -1,13 +1,27 @@
 PYTHON ?= python3
 LEAF := build/leaf
+EXTRACTED := build/extracted
+LIB := build/lib
+MODELS := kodyn_out_x2 kodyn_cpgmux8_x2
 
-.PHONY: leaf lef test signoff check flexcell-trial clean
+.PHONY: leaf lef extract lib models test signoff check flexcell-trial clean
 
 leaf:
 	$(PYTHON) -m kodyn leaf --all --out $(LEAF)
 
 lef: leaf
 	cp $(LEAF)/*.lef lef/
+
+extract: leaf
+	signoff extract signoff/kodyn.toml $(MODELS)
+
+lib: extract
+	$(PYTHON) -m kodyn characterise --netlists $(EXTRACTED) --out $(LIB)
+
+# Refresh the committed Liberty and Verilog views from a characterisation run.
+models: lib
+	cp $(LIB)/*.lib lib/
+	cp $(addprefix $(LIB)/,$(addsuffix .v,$(MODELS))) cells/
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -9,6 +9,7 @@ from kodyn import lef
 from kodyn.leaf import BUILDERS
 
 KIT = "ihp-sg13g2"
+GENERATOR = "python -m kodyn characterise"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NOT_BUILT = ("sfld8", "ifb8", "out_x4", "clkbuf", "seldrv", "end", "fill",
              "cpgmux8_x2", "sfldmux8_x2", "ifbmux8_x2")
@@ -26,6 +27,12 @@ def _parser():
     choice.add_argument("--cell", help="cell name without the kodyn_ prefix")
     choice.add_argument("--all", action="store_true", help="every built cell")
     leaf.add_argument("--out", required=True, help="output folder")
+    characterise = commands.add_parser("characterise", help="write Liberty and Verilog models from extracted netlists")
+    characterise.add_argument("--netlists", required=True, help="folder of the netlists that signoff extract wrote")
+    characterise.add_argument("--corner", default="typ,slow", help="corners of the specification, comma separated")
+    characterise.add_argument("--out", required=True, help="output folder")
+    characterise.add_argument("--runs", default="build/char", help="folder for one run folder a simulation")
+    characterise.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="simulations at once")
     return parser
 
 
@@ -87,11 +94,75 @@ def leaf(args):
         print(pathlib.Path(args.out) / name)
 
 
+def characterise(args):
+    from kodyn import characterise as char
+    from kodyn import liberty, ngspice, verilog
+
+    _check_kit()
+    known = ngspice.corners()
+    names = [name for name in args.corner.split(",") if name]
+    unknown = [name for name in names if name not in known]
+    if not names or unknown:
+        raise UsageError(f"unknown corner {', '.join(unknown) or '(none)'} (known: {', '.join(known)})")
+    if args.jobs < 1:
+        raise UsageError("--jobs must be at least 1")
+    folder = pathlib.Path(args.netlists)
+    netlists = {cell: folder / f"{cell}.spice" for cell in (char.INVERTER, char.BIT)}
+    missing = [str(path) for path in netlists.values() if not path.is_file()]
+    if missing:
+        raise UsageError(f"no netlist {', '.join(missing)}")
+    staging = _staging(args.out)
+
+    def log(text):
+        print(f"characterise: {text}", file=sys.stderr, flush=True)
+
+    try:
+        # The clock limits come from a search at the slowest corner and stand in every library.
+        slowest = "slow" if "slow" in known else names[-1]
+        simulator = ngspice.Simulator(known[slowest], [netlists[char.BIT]], pathlib.Path(args.runs) / slowest / "clock", args.jobs)
+        limits = char.clock_limits(simulator)
+        log(f"clock limits at {slowest}: " + ", ".join(f"{key} {value * 1e12:.0f} ps" for key, value in limits.items()))
+        written = []
+        for name in names:
+            corner = known[name]
+            runs = pathlib.Path(args.runs) / name
+            cells = [char.inverter(ngspice.Simulator(corner, [netlists[char.INVERTER]], runs, args.jobs))]
+            log(f"{char.INVERTER} at {name} done")
+            simulator = ngspice.Simulator(corner, [netlists[char.BIT]], runs, args.jobs)
+            cells.append(char.bit(simulator, limits, log))
+            log(f"{char.BIT} at {name} done, {simulator.count} runs")
+            path = f"{corner.library}.lib"
+            (staging / path).write_text(liberty.library(corner, cells, GENERATOR))
+            written.append(path)
+            if name == names[0]:
+                point, constraint_point = char.SHARE_POINT, (char.CONSTRAINT_SLEWS[0], char.CONSTRAINT_SLEWS[0])
+                point = (point[0] / char.NS, point[1] / char.PF)
+                constraint_point = (constraint_point[0] / char.NS, constraint_point[1] / char.NS)
+                (staging / f"{char.INVERTER}.v").write_text(verilog.inverter(cells[0], path, point))
+                (staging / f"{char.BIT}.v").write_text(verilog.flop(cells[1], path, point, constraint_point, char.STACKS))
+                written += [f"{char.INVERTER}.v", f"{char.BIT}.v"]
+        out = pathlib.Path(args.out)
+        try:
+            out.mkdir(parents=True, exist_ok=True)
+            for name in written:
+                os.replace(staging / name, out / name)
+        except OSError as error:
+            raise UsageError(f"cannot write {out}: {error.strerror}") from error
+    except (ngspice.SimulationError, char.CharacteriseError, char.MeasureError, char.SearchError) as error:
+        raise UsageError(str(error)) from error
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    for name in written:
+        print(pathlib.Path(args.out) / name)
+
+
 def main(argv=None):
     args = _parser().parse_args(argv)
     try:
         if args.command == "leaf":
             leaf(args)
+        elif args.command == "characterise":
+            characterise(args)
     except UsageError as error:
         print(f"kodyn: {error}", file=sys.stderr)
         return 1

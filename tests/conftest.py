@@ -51,3 +51,65 @@ def layer_region(canvas, name):
     if index is None:
         return db.Region()
     return db.Region(canvas.cell.begin_shapes_rec(index))
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def liberty_group(text, kind, name):
+    """Body of the first group 'kind (name) { ... }', braces balanced."""
+    match = re.search(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", text)
+    if not match:
+        raise LibertyError(f"no {kind} ({name})")
+    depth, index = 1, match.end()
+    while depth:
+        if index >= len(text):
+            raise LibertyError(f"{kind} ({name}) is not closed")
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        index += 1
+    return text[match.end():index - 1]
+
+
+def liberty_value(text, cell, pin, related, table, first, second):
+    """A table entry of the arc from related to pin, at index values first and second."""
+    body = liberty_group(liberty_group(text, "cell", cell), "pin", pin)
+    for timing in re.findall(r"timing \(\) \{(.*?related_pin : \"(\w+)\".*?)\n      \}", body, re.S):
+        if timing[1] != related or f"{table} (" not in timing[0]:
+            continue
+        group = timing[0][timing[0].index(f"{table} ("):]
+        index_1 = [float(v) for v in re.search(r'index_1 \("([^"]*)"\)', group)[1].split(",")]
+        index_2 = [float(v) for v in re.search(r'index_2 \("([^"]*)"\)', group)[1].split(",")]
+        rows = re.search(r"values \((.*?)\);", group, re.S)[1]
+        values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows)]
+        try:
+            return values[index_1.index(first)][index_2.index(second)]
+        except ValueError:
+            raise LibertyError(f"{first}, {second} is not a grid point of {table}") from None
+    raise LibertyError(f"no {table} from {related} to {pin} in {cell}")
+
+
+def liberty_attribute(text, cell, pin, name):
+    body = liberty_group(liberty_group(text, "cell", cell), "pin", pin)
+    match = re.search(rf"^\s*{name} : ([^;]+);", body, re.M)
+    if not match:
+        raise LibertyError(f"no {name} on {cell}/{pin}")
+    return float(match[1])
+
+
+def run_deck(folder, deck, replacements):
+    """Run a hand-written deck with its placeholders filled, one thread, and return its measures."""
+    import os
+    import subprocess
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    text = deck.read_text().replace("MODELS", str(kit / "models" / "cornerMOSlv.lib"))
+    for key, value in replacements.items():
+        text = text.replace(key, str(value))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit / 'osdi' / 'psp103.osdi'}\n")
+    (folder / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    measures = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", result.stdout, re.M))
+    if result.returncode != 0 or "failed" in result.stdout.lower():
+        raise RuntimeError(f"ngspice failed on {deck.name}: {result.stdout[-400:]}")
+    return {key: float(value) for key, value in measures.items()}

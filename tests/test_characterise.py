@@ -1,0 +1,91 @@
+import itertools
+import math
+
+import pytest
+
+from kodyn import characterise as char
+from kodyn.waveform import MeasureError, Trace
+
+VDD = 1.2
+NS = 1e-9
+
+
+def waves(**columns):
+    time = [0.0, 1 * NS, 2 * NS, 3 * NS, 4 * NS, 5 * NS]
+    return {name: Trace(time, values, name) for name, values in columns.items()}
+
+
+def test_slowest_stack_in_both_orders():
+    assert char.slowest_stack([1.0, 3.0, 2.0]) == 1
+    assert char.slowest_stack([2.0, 3.0, 1.0]) == 1
+    assert char.slowest_stack([3.0, 1.0, 3.0]) == 0
+
+
+def test_sharing_tolerance_is_symmetric_and_tight():
+    assert char.close(100.0, 100.99) and char.close(100.99, 100.0)
+    assert not char.close(100.0, 101.02) and not char.close(101.02, 100.0)
+
+
+def test_partner_gate_of_each_stack():
+    assert char.partner("D3") == "RS3" and char.partner("RS3") == "D3"
+
+
+def test_one_hot_selects_expression():
+    expression = char.one_hot_selects(4)
+    for levels in itertools.product((0, 1), repeat=4):
+        names = {f"RS{k}": bool(level) for k, level in enumerate(levels)}
+        python = expression.replace("!", " not ").replace("&", " and ")
+        assert eval(python, {}, names) == (sum(levels) <= 1), levels
+
+
+def test_clear_delay_and_a_missing_clear():
+    cleared = waves(**{"v(clk)": [0, 0, VDD, VDD, VDD, VDD], "v(y)": [VDD, VDD, VDD, 0, 0, 0]})
+    assert char.clear_delay(cleared, VDD) == pytest.approx(1 * NS)
+    held = waves(**{"v(clk)": [0, 0, VDD, VDD, VDD, VDD], "v(y)": [VDD] * 6})
+    assert math.isinf(char.clear_delay(held, VDD))
+    with pytest.raises(MeasureError):
+        char.clear_delay(waves(**{"v(clk)": [0] * 6, "v(y)": [VDD] * 6}), VDD)
+
+
+def test_hold_dip_just_inside_and_just_past_the_limit():
+    inside = waves(**{"v(clk)": [0, 0, VDD, VDD, VDD, VDD], "v(y)": [VDD, VDD, VDD, 0.9001 * VDD, VDD, VDD]})
+    past = waves(**{"v(clk)": [0, 0, VDD, VDD, VDD, VDD], "v(y)": [VDD, VDD, VDD, 0.8999 * VDD, VDD, VDD]})
+    assert char.holds_high(inside, VDD)
+    assert not char.holds_high(past, VDD)
+
+
+def steps(levels, changes):
+    """Y as flat levels that change 10 ps after each time in changes."""
+    time, value = [0.0], [levels[0] * VDD]
+    for level, change in zip(levels[1:], changes):
+        time += [change, change + 0.01 * NS]
+        value += [value[-1], level * VDD]
+    time.append(8 * NS)
+    value.append(value[-1])
+    return {"v(y)": Trace(time, value)}
+
+
+def test_a_planted_wrong_sample_is_counted(monkeypatch):
+    monkeypatch.setattr(char, "PATTERN", (1, 0, 1))
+    rises = [1.0 * NS, 3.0 * NS, 5.0 * NS]
+    falls = [2.0 * NS, 4.0 * NS, 6.0 * NS]
+    good = steps([1, 0, 1], [3.1 * NS, 4.1 * NS])
+    assert char.pattern_errors(good, VDD, rises, falls, True, True) == 0
+    stays_high = steps([1], [])
+    assert char.pattern_errors(stays_high, VDD, rises, falls, True, False) == 1
+    assert char.pattern_errors(stays_high, VDD, rises, falls, False, True) == 0
+    late_set = steps([1, 0, 1], [3.1 * NS, 6.1 * NS])
+    assert char.pattern_errors(late_set, VDD, rises, falls, True, True) == 2
+
+
+def test_edge_delay_transition_and_energy():
+    time = [0, 1 * NS, 1.1 * NS, 2 * NS, 2.1 * NS, 3 * NS]
+    data = {
+        "v(a)": Trace(time, [0, 0, VDD, VDD, VDD, VDD]),
+        "v(y)": Trace(time, [0, 0, 0, 0, VDD, VDD]),
+        "i(vvdd)": Trace(time, [-1e-6] * 6),
+    }
+    edge = char._edge(data, VDD, "A", "rise", "rise", 0.0, (0.0, 3 * NS), 1e-15, 0.5e-6)
+    assert edge.delay == pytest.approx(1.0 * NS)
+    assert edge.transition == pytest.approx(0.06 * NS)
+    assert edge.energy == pytest.approx(VDD * 0.5e-6 * 3 * NS - 1e-15 * VDD ** 2)
