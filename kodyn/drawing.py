@@ -5,8 +5,12 @@ import klayout.db as db
 from kodyn import tech, template
 
 
+WIRING = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+
+
 class Canvas:
-    """A leaf cell drawn on the slice template, with every Metal1 shape named after its net."""
+    """A cell drawn on the slice template, with every wiring shape named after its net."""
 
     def __init__(self, name, width, ports):
         """ports maps each port, in the schematic's order, to its LEF direction."""
@@ -18,8 +22,13 @@ class Canvas:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
-        self.metal1 = collections.defaultdict(db.Region)
+        self.nets = {layer: collections.defaultdict(db.Region) for layer in WIRING}
+        self.pins = {}
         self._layers = {}
+
+    @property
+    def metal1(self):
+        return self.nets["Metal1"]
 
     def layer(self, name):
         if name not in self._layers:
@@ -30,11 +39,20 @@ class Canvas:
     def box(self, layer, x1, y1, x2, y2, net=None):
         shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(self.layer(layer)).insert(shape)
-        if layer == "Metal1":
+        if layer in WIRING:
             if net is None:
-                raise ValueError(f"{self.name}: Metal1 at {shape} has no net")
-            self.metal1[net].insert(shape)
+                raise ValueError(f"{self.name}: {layer} at {shape} has no net")
+            self.nets[layer][net].insert(shape)
         return shape
+
+    def landing(self, x, y, net, upright=False):
+        """Metal1 under a Via1 centred on (x, y), long in x unless upright."""
+        r = self.rules
+        along = r.via1_size // 2 + r.via1_m1_endcap
+        across = r.via1_size // 2 + r.via1_m1_side
+        if upright:
+            along, across = across, along
+        return self.box("Metal1", x - along, y - across, x + along, y + across, net)
 
     # SLICE FRAME
 
@@ -115,24 +133,37 @@ class Canvas:
         """Mirror the drawing about the cell's vertical centre line."""
         flip = db.Trans(db.Trans.M90, self.width, 0)
         self.cell.transform(flip)
-        for net in self.metal1:
-            self.metal1[net] = self.metal1[net].transformed(flip)
+        for regions in self.nets.values():
+            for net in regions:
+                regions[net] = regions[net].transformed(flip)
 
     # PINS
 
+    def pin_shapes(self, net, layer):
+        """The port's metal on a layer: its drawn pin if it has one, else all of its net."""
+        if net in self.pins:
+            return self.pins[net].get(layer, db.Region()).merged()
+        return self.nets[layer].get(net, db.Region()).merged()
+
+    def obstruction(self, layer):
+        """Every shape on a layer that no port's pin covers."""
+        blocked = db.Region()
+        for net, region in self.nets[layer].items():
+            blocked += region - self.pin_shapes(net, layer) if net in self.ports else region
+        return blocked.merged()
+
     def finish(self):
         for net in self.ports:
-            region = self.metal1.get(net)
-            if region is None or region.is_empty():
+            if self.pin_shapes(net, "Metal1").is_empty():
                 raise ValueError(f"{self.name}: port {net} has no Metal1")
-        pin_layer = self.layer("Metal1.pin")
-        self.cell.shapes(pin_layer).clear()
+        for layer in PIN_LAYERS:
+            self.cell.shapes(self.layer(f"{layer}.pin")).clear()
         text_layer = self.layer("Metal1.text")
         for net in self.ports:
-            merged = self.metal1[net].merged()
-            for polygon in merged.each():
-                self.cell.shapes(pin_layer).insert(polygon)
-            spot = _label_spot(merged)
+            for layer in PIN_LAYERS:
+                for polygon in self.pin_shapes(net, layer).each():
+                    self.cell.shapes(self.layer(f"{layer}.pin")).insert(polygon)
+            spot = _label_spot(self.pin_shapes(net, "Metal1"))
             self.cell.shapes(text_layer).insert(db.Text(net, db.Trans(spot)))
         return self
 

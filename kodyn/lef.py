@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from kodyn.drawing import WIRING
 
 
 def _um(value):
@@ -16,8 +17,17 @@ def _rect_lines(region, indent):
     return [f"{indent}RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(region)]
 
 
+def _layer_lines(shapes, indent):
+    lines = []
+    for layer in WIRING:
+        region = shapes(layer)
+        if not region.is_empty():
+            lines += [f"{indent}LAYER {layer} ;"] + _rect_lines(region, indent + "  ")
+    return lines
+
+
 def macro(canvas, kind="CORE"):
-    """LEF MACRO text of a finished leaf canvas."""
+    """LEF MACRO text of a finished canvas."""
     lines = [
         f"MACRO {canvas.name}",
         f"  CLASS {kind} ;",
@@ -32,15 +42,12 @@ def macro(canvas, kind="CORE"):
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += _rect_lines(canvas.metal1[net], "        ")
+        lines += ["    PORT"]
+        lines += _layer_lines(lambda layer: canvas.pin_shapes(net, layer), "      ")
         lines += ["    END", f"  END {net}"]
-    inner = db.Region()
-    for net, region in canvas.metal1.items():
-        if net not in canvas.ports:
-            inner += region
-    if not inner.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"] + _rect_lines(inner, "      ") + ["  END"]
+    obstruction = _layer_lines(canvas.obstruction, "    ")
+    if obstruction:
+        lines += ["  OBS"] + obstruction + ["  END"]
     lines.append(f"END {canvas.name}")
     return lines
 
