@@ -131,7 +131,7 @@ Metal2 straps
 The macro draws CLK and RS0 to RS7 as Metal2 straps through every slice. The leaf
 cells draw no Metal2, so the strap tracks are free in each of them, and each
 strap meets its pin's Metal1 where a Via1 lands. Positions are from the cell's
-left side.
+left side, and the landing heights are those of an R0 row.
 
 .. list-table::
    :header-rows: 1
@@ -139,40 +139,59 @@ left side.
    * - Cell
      - Strap
      - x
+     - Landing y
    * - kodyn_cpg
      - CLK
      - 3.84 um
+     - 1.68 um
    * - kodyn_dyn8
      - RS0
      - 0.96 um
+     - 1.68 um
    * - kodyn_dyn8
      - RS1
      - 2.4 um
+     - 1.68 um
    * - kodyn_dyn8
      - RS2
      - 2.88 um
+     - 1.68 um
    * - kodyn_dyn8
      - RS3
      - 4.32 um
+     - 1.68 um
    * - kodyn_dyn8
      - RS4
      - 4.8 um
+     - 1.68 um
    * - kodyn_dyn8
      - RS5
      - 6.24 um
+     - 1.68 um
    * - kodyn_dyn8
      - RS6
      - 6.72 um
+     - 1.68 um
    * - kodyn_dyn8
      - RS7
      - 8.16 um
+     - 1.68 um
 
 Pins
 ----
 
-Every other pin is Metal1 with room for a Via1 on the Metal2 track below. The data
-pins of kodyn_dyn8 take the tracks between the straps, where the macro drops a
-short Metal2 stub from the pin's Metal3 track.
+Every signal pin has at least one Via1 landing on the router grid. The landing's
+centre lies on the pin's Metal2 track in x and on a multiple of 0.42 um in y, and
+the Via1 with its least Metal1 enclosure, a patch of 0.29 by 0.21 um in either
+orientation, lies wholly on the pin's Metal1. The slice is nine Metal1 pitches
+tall, so every landing stays on the grid in an MX row. The tables give the landing
+that the macro and the bit cells use for each pin.
+
+The data pins of kodyn_dyn8 take the tracks between the straps, where the macro
+drops a short Metal2 stub from the pin's Metal3 track. The select pins land on
+the 1.68 um row and the data pins on the 2.1 um row, so the Via1s of a strap and
+of the data track beside it never sit side by side, and their Metal2 ends keep
+apart.
 
 .. list-table::
    :header-rows: 1
@@ -180,51 +199,67 @@ short Metal2 stub from the pin's Metal3 track.
    * - Cell
      - Pin
      - x
+     - Landing y
    * - kodyn_cpg
      - FB
      - 5.28 um
+     - 2.94 um
    * - kodyn_cpg
      - PN
      - 4.8 um
+     - 1.68 um
    * - kodyn_dyn8
      - D0
      - 1.44 um
+     - 2.1 um
    * - kodyn_dyn8
      - D1
      - 1.92 um
+     - 2.1 um
    * - kodyn_dyn8
      - D2
      - 3.36 um
+     - 2.1 um
    * - kodyn_dyn8
      - D3
      - 3.84 um
+     - 2.1 um
    * - kodyn_dyn8
      - D4
      - 5.28 um
+     - 2.1 um
    * - kodyn_dyn8
      - D5
      - 5.76 um
+     - 2.1 um
    * - kodyn_dyn8
      - D6
      - 7.2 um
+     - 2.1 um
    * - kodyn_dyn8
      - D7
      - 7.68 um
+     - 2.1 um
    * - kodyn_dyn8
      - PN
      - 0.48 um
+     - 2.94 um
    * - kodyn_dyn8
      - KN
      - 8.64 um
+     - 2.94 um
    * - kodyn_dyn8
      - DYN
      - 8.64 um
+     - 1.68 um
    * - kodyn_out_x2
      - A
      - 0.48 um
+     - 1.68 um
    * - kodyn_out_x2
      - Y
      - 0.96 um
+     - 2.52 um
 
 KN and DYN share the track at 8.64 um at different heights, KN above the pull-up
 and keeper, DYN below them.

@@ -45,3 +45,15 @@ PIN_TRACKS = {
 }
 
 WIDTHS = {"kodyn_cpg": 5760, "kodyn_dyn8": 9120, "kodyn_out_x2": 1920, "kodyn_tap": 960}
+
+# VIA1 LANDINGS
+# Local y of each signal pin's on-grid Via1 landing in an R0 cell. The slice is
+# nine Metal1 pitches tall, so an MX row keeps every landing on the grid.
+SELECT_ROW = 1680
+DATA_ROW = 2100
+LANDINGS = {
+    "kodyn_cpg": {"CLK": 1680, "PN": 1680, "FB": 2940},
+    "kodyn_dyn8": {**{f"RS{i}": SELECT_ROW for i in range(8)}, **{f"D{i}": DATA_ROW for i in range(8)},
+                   "PN": 2940, "KN": 2940, "DYN": 1680},
+    "kodyn_out_x2": {"A": 1680, "Y": 2520},
+}

@@ -15,8 +15,10 @@ MACRO kodyn_cpg
     PORT
       LAYER Metal1 ;
         RECT 3.37 1.47 3.53 1.495 ;
-        RECT 3.93 1.47 4.09 1.73 ;
-        RECT 3.37 1.495 3.93 1.705 ;
+        RECT 3.93 1.47 4.09 1.495 ;
+        RECT 3.37 1.495 3.735 1.705 ;
+        RECT 3.735 1.495 3.945 1.825 ;
+        RECT 3.945 1.495 4.09 1.73 ;
         RECT 3.37 1.705 3.53 1.73 ;
     END
   END CLK
@@ -26,6 +28,7 @@ MACRO kodyn_cpg
     PORT
       LAYER Metal1 ;
         RECT 5.12 2.55 5.47 2.81 ;
+        RECT 5.175 2.81 5.385 3.085 ;
     END
   END FB
   PIN PN
@@ -36,6 +39,7 @@ MACRO kodyn_cpg
         RECT 5.29 0.76 5.45 2.34 ;
         RECT 4.27 1.495 5.29 1.705 ;
         RECT 4.27 1.705 4.43 2.34 ;
+        RECT 4.655 1.705 4.945 1.785 ;
     END
   END PN
   PIN VDD

@@ -14,7 +14,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 1.975 1.245 2.185 ;
+        RECT 0.815 1.575 1.245 1.785 ;
     END
   END RS0
   PIN RS1
@@ -22,7 +22,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.115 1.975 2.545 2.185 ;
+        RECT 2.115 1.575 2.545 1.785 ;
     END
   END RS1
   PIN RS2
@@ -30,7 +30,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.735 1.975 3.165 2.185 ;
+        RECT 2.735 1.575 3.165 1.785 ;
     END
   END RS2
   PIN RS3
@@ -38,7 +38,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.035 1.975 4.465 2.185 ;
+        RECT 4.035 1.575 4.465 1.785 ;
     END
   END RS3
   PIN RS4
@@ -46,7 +46,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.655 1.975 5.085 2.185 ;
+        RECT 4.655 1.575 5.085 1.785 ;
     END
   END RS4
   PIN RS5
@@ -54,7 +54,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.955 1.975 6.385 2.185 ;
+        RECT 5.955 1.575 6.385 1.785 ;
     END
   END RS5
   PIN RS6
@@ -62,7 +62,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.575 1.975 7.005 2.185 ;
+        RECT 6.575 1.575 7.005 1.785 ;
     END
   END RS6
   PIN RS7
@@ -70,7 +70,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.875 1.975 8.305 2.185 ;
+        RECT 7.875 1.575 8.305 1.785 ;
     END
   END RS7
   PIN D0
@@ -78,7 +78,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.155 1.495 1.585 1.705 ;
+        RECT 1.155 1.995 1.585 2.205 ;
     END
   END D0
   PIN D1
@@ -86,7 +86,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 1.495 2.205 1.705 ;
+        RECT 1.775 1.995 2.205 2.205 ;
     END
   END D1
   PIN D2
@@ -94,7 +94,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.075 1.495 3.505 1.705 ;
+        RECT 3.075 1.995 3.505 2.205 ;
     END
   END D2
   PIN D3
@@ -102,7 +102,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.695 1.495 4.125 1.705 ;
+        RECT 3.695 1.995 4.125 2.205 ;
     END
   END D3
   PIN D4
@@ -110,7 +110,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.995 1.495 5.425 1.705 ;
+        RECT 4.995 1.995 5.425 2.205 ;
     END
   END D4
   PIN D5
@@ -118,7 +118,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.615 1.495 6.045 1.705 ;
+        RECT 5.615 1.995 6.045 2.205 ;
     END
   END D5
   PIN D6
@@ -126,7 +126,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.915 1.495 7.345 1.705 ;
+        RECT 6.915 1.995 7.345 2.205 ;
     END
   END D6
   PIN D7
@@ -134,7 +134,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.535 1.495 7.965 1.705 ;
+        RECT 7.535 1.995 7.965 2.205 ;
     END
   END D7
   PIN PN
@@ -142,7 +142,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 3.08 0.73 3.34 ;
+        RECT 0.335 2.835 0.73 3.12 ;
     END
   END PN
   PIN KN
@@ -150,7 +150,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.33 3.08 8.785 3.34 ;
+        RECT 8.33 2.835 8.785 3.12 ;
     END
   END KN
   PIN DYN
@@ -165,9 +165,9 @@ MACRO kodyn_dyn8
         RECT 8.32 0.76 8.48 1.02 ;
         RECT 0.4 1.02 8.56 1.31 ;
         RECT 8.56 1.02 8.72 1.51 ;
-        RECT 0.4 1.31 0.56 2.87 ;
-        RECT 8.535 1.51 8.745 2.39 ;
-        RECT 8.56 2.39 8.72 2.87 ;
+        RECT 0.4 1.31 0.56 2.65 ;
+        RECT 8.535 1.51 8.745 2.17 ;
+        RECT 8.56 2.17 8.72 2.65 ;
     END
   END DYN
   PIN VDD
@@ -176,8 +176,8 @@ MACRO kodyn_dyn8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 7.99 2.61 8.15 3.56 ;
-        RECT 0.91 2.71 1.07 3.56 ;
+        RECT 7.99 2.39 8.15 3.56 ;
+        RECT 0.91 2.49 1.07 3.56 ;
         RECT 0 3.56 9.12 4 ;
     END
   END VDD

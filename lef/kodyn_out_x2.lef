@@ -14,7 +14,8 @@ MACRO kodyn_out_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.47 0.7 1.73 ;
+        RECT 0.335 1.47 0.625 1.785 ;
+        RECT 0.625 1.47 0.7 1.73 ;
     END
   END A
   PIN Y

@@ -136,6 +136,9 @@ def test_generator_follows_the_table(template_doc):
     expected = {(cell, pin): x for cell, table in template.PIN_TRACKS.items() for pin, x in table.items()}
     expected |= {(cell, pin): x for cell, table in template.DATA_TRACKS.items() for pin, x in table.items()}
     assert pins == expected
+    rows = {(row["Cell"], row["Strap"]): um(row["Landing y"]) for row in template_doc["Metal2 straps"]}
+    rows |= {(row["Cell"], row["Pin"]): um(row["Landing y"]) for row in template_doc["Pins"]}
+    assert rows == {(cell, pin): y for cell, table in template.LANDINGS.items() for pin, y in table.items()}
     tracks = {row["Signal"]: um(row["y"]) for row in template_doc["Metal3 tracks"]}
     assert tracks == template.M3_TRACKS
     assert len(set(tracks.values())) == 9

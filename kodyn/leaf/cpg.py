@@ -112,4 +112,11 @@ def build():
     canvas.box("Metal1", clki_col - half, p_bottom, clki_col + half, head_y, "CLKI")
 
     canvas.mirror()
+
+    # PIN LANDINGS
+    tracks = template.STRAP_TRACKS[name] | template.PIN_TRACKS[name]
+    rows = template.LANDINGS[name]
+    canvas.landing(tracks["CLK"], rows["CLK"], "CLK", upright=True)
+    canvas.landing(tracks["PN"], rows["PN"], "PN")
+    canvas.landing(tracks["FB"], rows["FB"], "FB", upright=True)
     return canvas.finish()

@@ -3,11 +3,13 @@ from kodyn.drawing import Canvas
 
 GROUP = 1920
 FIRST_DYN = 720
-ROW_DATA = template.BAND_Y
-ROW_SELECT = 2080
+ROW_DATA = template.DATA_ROW
+ROW_SELECT = template.SELECT_ROW
 DYN_BAR = (1020, 1310)
-PMOS_BOTTOM = 2590
-PMOS_HEAD_Y = 3210
+# The pull-up and keeper sit as low as the select heads allow, so that their
+# drain columns end a Metal1 space below the PN and KN landings.
+PMOS_BOTTOM = 2370
+PMOS_HEAD_Y = 2990
 PULLUP_DRAIN = 480
 KEEPER_DRAIN = 8640
 
@@ -55,15 +57,16 @@ def build():
     canvas.box("Metal1", PULLUP_DRAIN - half, DYN_BAR[0], KEEPER_DRAIN + half, DYN_BAR[1], "DYN")
 
     # STACK GATES AND PINS
-    # Select gates take the upper row of contacts and data gates the lower, so
+    # Select gates take the lower row of contacts and data gates the upper, so
     # each row has a contact every other gate and the stems pass between them.
     via_half = r.via1_size // 2 + r.via1_m1_endcap
+    via_side = r.via1_size // 2 + r.via1_m1_side
     pad_half = half + r.cont_m1_endcap
     for x, pin, row, free_side in _stack_gates(canvas, length):
         head = half + r.cont_poly_enclosure
         canvas.gate(x, length, n_low - r.poly_endcap, row + head)
         track = tracks[pin]
-        pad = [min(x - pad_half, track - via_half), max(x + pad_half, track + via_half), row - 105, row + 105]
+        pad = [min(x - pad_half, track - via_half), max(x + pad_half, track + via_half), row - via_side, row + via_side]
         grow = max(0, canvas.area_length(pad[3] - pad[2]) - (pad[1] - pad[0]))
         if free_side > 0:
             pad[1] += grow
@@ -80,10 +83,12 @@ def build():
     canvas.gate(up_gate, length, PMOS_BOTTOM - r.poly_endcap, PMOS_HEAD_Y)
     canvas.column(PULLUP_DRAIN, PMOS_BOTTOM, PMOS_BOTTOM + pull_width, "DYN", reach_low=DYN_BAR[0])
     canvas.column(up_source, PMOS_BOTTOM, PMOS_BOTTOM + pull_width, "VDD", reach_high=template.HEIGHT + half_rail)
+    rows = template.LANDINGS[name]
+    pins = template.PIN_TRACKS[name]
+    pad_top = PMOS_HEAD_Y + half + r.cont_m1_endcap
     x_contact = up_source - half - r.m1_space - half
     canvas.poly_contact(x_contact, PMOS_HEAD_Y, "PN",
-                        pad=(template.SITE - via_half, x_contact + half,
-                             PMOS_HEAD_Y - half - r.cont_m1_endcap, PMOS_HEAD_Y + half + r.cont_m1_endcap))
+                        pad=(pins["PN"] - via_half, x_contact + half, rows["PN"] - via_side, pad_top))
 
     # The keeper is narrower than a contact with its enclosure, so its source and
     # drain widen beyond a poly-to-activ space from the gate.
@@ -99,10 +104,8 @@ def build():
     canvas.column(keep_source, PMOS_BOTTOM, PMOS_BOTTOM + widened, "VDD", reach_high=template.HEIGHT + half_rail)
     x_contact = keep_source + half + r.m1_space + half
     canvas.poly_contact(x_contact, PMOS_HEAD_Y, "KN",
-                        pad=(x_contact - half, KEEPER_DRAIN + via_half,
-                             PMOS_HEAD_Y - half - r.cont_m1_endcap, PMOS_HEAD_Y + half + r.cont_m1_endcap))
+                        pad=(x_contact - half, pins["KN"] + via_half, rows["KN"] - via_side, pad_top))
 
     # DYN PIN
-    via_side = r.via1_size // 2 + r.via1_m1_side
     canvas.box("Metal1", KEEPER_DRAIN - via_side, DYN_BAR[1] + 200, KEEPER_DRAIN + via_side, PMOS_BOTTOM - 200, "DYN")
     return canvas.finish()

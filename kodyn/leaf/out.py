@@ -46,4 +46,5 @@ def build():
     canvas.poly_contact(x_contact, template.BAND_Y, "A",
                         pad=(pad_left, x_contact + half, template.BAND_Y - half - r.cont_m1_endcap,
                              template.BAND_Y + half + r.cont_m1_endcap))
+    canvas.landing(template.PIN_TRACKS[name]["A"], template.LANDINGS[name]["A"], "A")
     return canvas.finish()
