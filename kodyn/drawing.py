@@ -137,6 +137,38 @@ class Canvas:
             for net in regions:
                 regions[net] = regions[net].transformed(flip)
 
+    # INSTANCES AND WIRES
+
+    def place(self, leaf, x, connections):
+        """A finished leaf at x in R0; connections names this cell's net for each of the leaf's nets."""
+        target = self.layout.create_cell(leaf.name)
+        target.copy_tree(leaf.cell)
+        self.cell.insert(db.CellInstArray(target.cell_index(), db.Trans(x, 0)))
+        for layer, regions in leaf.nets.items():
+            for net, region in regions.items():
+                self.nets[layer][connections.get(net, f"{leaf.name}/{net}")] += region.moved(x, 0)
+
+    def cut(self, layer, x, y, net):
+        size = {"Via1": self.rules.via1_size, "Via2": self.rules.via2_size}[layer]
+        return self.box(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2, net)
+
+    def path(self, layer, points, net, width, end):
+        """A Manhattan wire through points, reaching end past its first and last point."""
+        points = [p for i, p in enumerate(points) if i == 0 or p != points[i - 1]]
+        half = width // 2
+        last = len(points) - 2
+        for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+            before = end if index == 0 else half
+            after = end if index == last else half
+            if x1 == x2:
+                low, high = (y1 - before, y2 + after) if y1 < y2 else (y2 - after, y1 + before)
+                self.box(layer, x1 - half, low, x1 + width - half, high, net)
+            elif y1 == y2:
+                low, high = (x1 - before, x2 + after) if x1 < x2 else (x2 - after, x1 + before)
+                self.box(layer, low, y1 - half, high, y1 + width - half, net)
+            else:
+                raise ValueError(f"{self.name}: {layer} from {(x1, y1)} to {(x2, y2)} is not Manhattan")
+
     # PINS
 
     def pin_shapes(self, net, layer):

@@ -37,8 +37,16 @@ class Rules:
     via1_m2_endcap: int
     m2_width: int
     m2_space: int
+    m2_area: int
+    via2_size: int
+    via2_space: int
+    via2_m2_side: int
+    via2_m2_endcap: int
+    via2_m3_side: int
+    via2_m3_endcap: int
     m3_width: int
     m3_space: int
+    m3_area: int
     nwell_activ_enclosure: int
     nwell_nactiv_space: int
     psd_activ_enclosure: int
@@ -60,7 +68,7 @@ def rules():
                 for second in prim.primitives2:
                     spacing[(first.name, second.name)] = prim.min_space
     gate = prims["lvmosgate"]
-    cont, via1 = prims["Cont"], prims["Via1"]
+    cont, via1, via2 = prims["Cont"], prims["Via1"], prims["Via2"]
     activ = prims["Activ"]
 
     # Enclosure values are (side, endcap) pairs where the kit gives two.
@@ -94,8 +102,16 @@ def rules():
         via1_m2_endcap=nm(pair(via1.min_top_enclosure[0])[1]),
         m2_width=nm(prims["Metal2"].min_width),
         m2_space=nm(prims["Metal2"].min_space),
+        m2_area=int(round(prims["Metal2"].min_area * 1e6)),
+        via2_size=nm(via2.width),
+        via2_space=nm(via2.min_space),
+        via2_m2_side=nm(pair(via2.min_bottom_enclosure[0])[0]),
+        via2_m2_endcap=nm(pair(via2.min_bottom_enclosure[0])[1]),
+        via2_m3_side=nm(pair(via2.min_top_enclosure[0])[0]),
+        via2_m3_endcap=nm(pair(via2.min_top_enclosure[0])[1]),
         m3_width=nm(prims["Metal3"].min_width),
         m3_space=nm(prims["Metal3"].min_space),
+        m3_area=int(round(prims["Metal3"].min_area * 1e6)),
         nwell_activ_enclosure=nm(pair(activ.min_well_enclosure[0])[0]),
         nwell_nactiv_space=nm(pair(activ.min_substrate_enclosure)[0]),
         psd_activ_enclosure=nm(pair(activ.min_implant_enclosure[0])[0]),
