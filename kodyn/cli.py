@@ -6,12 +6,12 @@ import sys
 import tempfile
 
 from kodyn import lef
-from kodyn.leaf import BUILDERS
+from kodyn.library import BUILDERS
 
 KIT = "ihp-sg13g2"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NOT_BUILT = ("sfld8", "ifb8", "out_x4", "clkbuf", "seldrv", "end", "fill",
-             "cpgmux8_x2", "sfldmux8_x2", "ifbmux8_x2")
+             "sfldmux8_x2", "ifbmux8_x2")
 
 
 class UsageError(Exception):
@@ -21,7 +21,7 @@ class UsageError(Exception):
 def _parser():
     parser = argparse.ArgumentParser(prog="python -m kodyn")
     commands = parser.add_subparsers(dest="command", required=True)
-    leaf = commands.add_parser("leaf", help="write GDS, LEF, CDL and Verilog of leaf cells")
+    leaf = commands.add_parser("leaf", help="write GDS, LEF, CDL and Verilog of leaf and bit cells")
     choice = leaf.add_mutually_exclusive_group(required=True)
     choice.add_argument("--cell", help="cell name without the kodyn_ prefix")
     choice.add_argument("--all", action="store_true", help="every built cell")

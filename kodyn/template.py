@@ -44,7 +44,8 @@ PIN_TRACKS = {
     "kodyn_out_x2": {"A": 480, "Y": 960},
 }
 
-WIDTHS = {"kodyn_cpg": 5760, "kodyn_dyn8": 9120, "kodyn_out_x2": 1920, "kodyn_tap": 960}
+WIDTHS = {"kodyn_cpg": 5760, "kodyn_dyn8": 9120, "kodyn_out_x2": 1920, "kodyn_tap": 960,
+          "kodyn_cpgmux8_x2": 16800}
 
 # VIA1 LANDINGS
 # Local y of each signal pin's on-grid Via1 landing in an R0 cell. The slice is
@@ -57,3 +58,6 @@ LANDINGS = {
                    "PN": 2940, "KN": 2940, "DYN": 1680},
     "kodyn_out_x2": {"A": 1680, "Y": 2520},
 }
+
+# BIT CELL
+BIT_PLACES = {"kodyn_cpg": 0, "kodyn_dyn8": 5760, "kodyn_out_x2": 14880}

@@ -1,8 +1,0 @@
-from kodyn.leaf import cpg, dyn8, out, tap
-
-BUILDERS = {
-    "cpg": cpg.build,
-    "dyn8": dyn8.build,
-    "out_x2": out.build,
-    "tap": tap.build,
-}

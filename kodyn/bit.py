@@ -1,0 +1,124 @@
+from kodyn import template
+from kodyn.drawing import Canvas
+from kodyn.leaf import cpg, dyn8, out
+
+NAME = "kodyn_cpgmux8_x2"
+SELECTS = [f"RS{i}" for i in range(8)]
+DATA = [f"D{i}" for i in range(8)]
+LEAVES = {"kodyn_cpg": cpg.build, "kodyn_dyn8": dyn8.build, "kodyn_out_x2": out.build}
+
+
+class Bit:
+    """The cpg bit: kodyn_cpg, kodyn_dyn8 and kodyn_out_x2 abutted in one row, with their joining wires."""
+
+    def __init__(self):
+        self.create_netlist()
+        self.create_layout()
+
+    # NETLIST
+
+    def create_netlist(self):
+        self.add_pins()
+        self.add_instances()
+
+    def add_pins(self):
+        self.ports = {"CLK": "INPUT"} | {pin: "INPUT" for pin in SELECTS + DATA}
+        self.ports |= {"Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+    def add_instances(self):
+        """Instance name, cell and the bit's net on each of the cell's ports in order, as in the CDL."""
+        self.instances = [
+            ("XCPG", "kodyn_cpg", ["CLK", "Y", "PN", "VDD", "VSS"]),
+            ("XDYN", "kodyn_dyn8", SELECTS + DATA + ["PN", "Y", "DYN", "VDD", "VSS"]),
+            ("XOUT", "kodyn_out_x2", ["DYN", "Y", "VDD", "VSS"]),
+        ]
+
+    # LAYOUT
+
+    def create_layout(self):
+        self.canvas = Canvas(NAME, template.WIDTHS[NAME], self.ports)
+        r = self.canvas.rules
+        self.m2_width = max(r.m2_width, r.via1_size + 2 * r.via1_m2_side, r.via2_size + 2 * r.via2_m2_side)
+        self.m2_end = max(r.via1_size // 2 + r.via1_m2_endcap, r.via2_size // 2 + r.via2_m2_endcap)
+        self.m3_width = max(r.m3_width, r.via2_size + 2 * r.via2_m3_side)
+        self.m3_end = r.via2_size // 2 + r.via2_m3_endcap
+        self.place_instances()
+        self.route_pulse()
+        self.route_dynamic_node()
+        self.route_output()
+        self.add_layout_pins()
+
+    def place_instances(self):
+        self.leaves = {}
+        for name, cell, nets in self.instances:
+            leaf = LEAVES[cell]()
+            if len(nets) != len(leaf.ports):
+                raise ValueError(f"{NAME}: {name} gives {len(nets)} nets to the {len(leaf.ports)} ports of {cell}")
+            self.canvas.place(leaf, template.BIT_PLACES[cell], dict(zip(leaf.ports, nets)))
+            self.leaves[cell] = leaf
+
+    def landing(self, cell, pin):
+        """Bit position of a leaf pin's Via1 landing."""
+        tracks = template.STRAP_TRACKS.get(cell, {}) | template.DATA_TRACKS.get(cell, {}) | template.PIN_TRACKS[cell]
+        return template.BIT_PLACES[cell] + tracks[pin], template.LANDINGS[cell][pin]
+
+    def via1(self, point, net):
+        self.canvas.cut("Via1", *point, net)
+
+    def via2(self, point, net):
+        self.canvas.cut("Via2", *point, net)
+
+    def metal2(self, points, net):
+        self.canvas.path("Metal2", points, net, self.m2_width, self.m2_end)
+
+    # PN JUMPER
+    # PN crosses the FB track on Metal2 a Metal2 space above the top of FB's stub.
+    def route_pulse(self):
+        source = self.landing("kodyn_cpg", "PN")
+        sink = self.landing("kodyn_dyn8", "PN")
+        _, fb_row = self.landing("kodyn_cpg", "FB")
+        height = fb_row + self.m2_end + self.canvas.rules.m2_space + self.m2_width // 2
+        self.via1(source, "PN")
+        self.via1(sink, "PN")
+        self.metal2([source, (source[0], height), (sink[0], height), sink], "PN")
+
+    # DYN JUMPER
+    def route_dynamic_node(self):
+        source = self.landing("kodyn_dyn8", "DYN")
+        sink = self.landing("kodyn_out_x2", "A")
+        self.via1(source, "DYN")
+        self.via1(sink, "DYN")
+        self.metal2([source, (sink[0], source[1]), sink], "DYN")
+
+    # Y, FB AND KN
+    # FB drops to the Y track on Metal3, and KN reaches the output on Metal2
+    # above the output's landing.
+    def route_output(self):
+        track = template.M3_TRACKS["Y"]
+        feedback = self.landing("kodyn_cpg", "FB")
+        keeper = self.landing("kodyn_dyn8", "KN")
+        output = self.landing("kodyn_out_x2", "Y")
+        if not track < output[1] < keeper[1]:
+            raise ValueError(f"{NAME}: the output's landing is not between the Y track and KN")
+        for point in (feedback, keeper, output):
+            self.via1(point, "Y")
+        self.metal2([feedback, (feedback[0], track)], "Y")
+        self.metal2([keeper, (output[0], keeper[1]), (output[0], track)], "Y")
+        for x in (feedback[0], output[0]):
+            self.via2((x, track), "Y")
+        self.canvas.path("Metal3", [(feedback[0], track), (output[0], track)], "Y", self.m3_width, self.m3_end)
+
+    # PINS
+    # Y is the output's Metal1 with all of Y's upper wiring; FB and KN keep
+    # their Metal1 under OBS.
+    def add_layout_pins(self):
+        canvas = self.canvas
+        output = self.leaves["kodyn_out_x2"].metal1["Y"].moved(template.BIT_PLACES["kodyn_out_x2"], 0)
+        canvas.pins["Y"] = {layer: canvas.nets[layer]["Y"] for layer in ("Via1", "Metal2", "Via2", "Metal3")}
+        canvas.pins["Y"]["Metal1"] = output
+        canvas.box("prBoundary", 0, 0, canvas.width, canvas.height)
+        canvas.finish()
+
+
+def build():
+    return Bit().canvas
