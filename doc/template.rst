@@ -121,9 +121,14 @@ Cells
    * - kodyn_out_x2
      - 1.92 um
      - 4
+   * - kodyn_cpgmux8_x2
+     - 16.8 um
+     - 35
 
 A slice is kodyn_tap, kodyn_cpg, kodyn_dyn8, kodyn_out_x2 and kodyn_tap, 18.72 um
 over the outer sides of the taps, with 16.8 um of tapless cells between them.
+The three tapless cells with their joining wires are also the bit cell
+kodyn_cpgmux8_x2, described below.
 
 Metal2 straps
 -------------
@@ -299,3 +304,66 @@ The track on the VSS edge is shared by two mirrored slices, so D0 takes it in R0
 slices and moves to the track on the VDD edge in MX slices. Y keeps to the middle
 track, clear of the supply vias that join the rails to the Metal4 stripes right
 of kodyn_dyn8.
+
+Bit cell
+--------
+
+kodyn_cpgmux8_x2 is one bit of the macro. It places kodyn_cpg, kodyn_dyn8 and
+kodyn_out_x2 side by side in R0 and joins them with wires on Metal2 and Metal3.
+It has no tap inside, so it is placed between kodyn_tap cells like any other
+tapless row cell. Positions are from the bit's left side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - x
+   * - kodyn_cpg
+     - 0 um
+   * - kodyn_dyn8
+     - 5.76 um
+   * - kodyn_out_x2
+     - 14.88 um
+
+The bit's pins are those of its leaves. CLK, RS0 to RS7 and D0 to D7 stay on the
+leaf pins' Metal1, with the landings given above, and VDD and VSS are the joined
+rails. Y is the output's Metal1 together with all of Y's Metal2 and Metal3. The
+Metal1 of FB and KN, and the whole of PN and DYN with their vias, are under OBS in
+the LEF.
+
+Bit wiring
+----------
+
+Three nets are wired in the bit. Each wire starts and ends on a Via1 at a
+leaf pin's landing, and Y reaches Metal3 through a Via2 on the Y track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer
+     - Path
+   * - PN
+     - Metal2
+     - up the 4.8 um track from the PN landing of kodyn_cpg, across at 3.395 um,
+       and down the 6.24 um track to the PN landing of kodyn_dyn8
+   * - DYN
+     - Metal2
+     - across at 1.68 um from DYN of kodyn_dyn8 at 14.4 um to A of kodyn_out_x2
+       at 15.36 um
+   * - Y
+     - Metal2
+     - down the 5.28 um track from the FB landing to the Y track
+   * - Y
+     - Metal2
+     - across at 2.94 um from the KN landing at 14.4 um to 15.84 um, and down that
+       track past the landing of the output Y to the Y track
+   * - Y
+     - Metal3
+     - along the Y track at 1.68 um from 5.28 um to 15.84 um
+
+The PN wire crosses the FB track a Metal2 space above the end of FB's stub. The
+bit draws no Metal2 on the CLK, RS or data tracks of its leaves over its full
+height, since the macro draws straps and data stubs there, and no Metal3 off the
+Y track, since the other eight tracks carry D0 to D7. Only the rails reach a side
+of the bit.
