@@ -33,6 +33,22 @@ def um(text):
     return int(round(float(match.group(1)) * 1000))
 
 
+def read_cdl(path, name):
+    """Ports of a CDL subcircuit, and the name, cell and nets of each of its instances."""
+    ports, instances, inside = None, [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".SUBCKT", name]:
+            ports, inside = words[2:], True
+        elif inside and words[:1] == [".ENDS"]:
+            inside = False
+        elif inside and words and words[0].upper().startswith("X"):
+            instances.append((words[0], words[-1], words[1:-1]))
+    if ports is None:
+        raise ValueError(f"{path}: no subcircuit {name}")
+    return ports, instances
+
+
 @pytest.fixture(scope="session")
 def template_doc():
     return read_tables(ROOT / "doc" / "template.rst")
@@ -40,7 +56,7 @@ def template_doc():
 
 @pytest.fixture(scope="session")
 def cells():
-    from kodyn.leaf import BUILDERS
+    from kodyn.library import BUILDERS
     return {canvas.name: canvas for canvas in (build() for build in BUILDERS.values())}
 
 

@@ -68,3 +68,13 @@ def test_out_where_nobody_may_write_fails():
     assert result.returncode != 0
     assert result.stderr.startswith("kodyn: cannot write /proc/kodyn/leaf")
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_bit_writes_its_views(tmp_path):
+    out = tmp_path / "leaf"
+    result = run("leaf", "--cell", "kodyn_cpgmux8_x2", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    expected = ["kodyn_cpgmux8_x2.cdl", "kodyn_cpgmux8_x2.gds", "kodyn_cpgmux8_x2.lef"]
+    if (ROOT / "cells" / "kodyn_cpgmux8_x2.v").exists():
+        expected.append("kodyn_cpgmux8_x2.v")
+    assert sorted(p.name for p in out.iterdir()) == sorted(expected)

@@ -1,0 +1,89 @@
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, layer_region, read_cdl, um
+from kodyn import bit, lef, tech
+
+NAME = "kodyn_cpgmux8_x2"
+FAR = 10**5
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return bit.Bit()
+
+
+def reserved_tracks(template_doc):
+    """Bit x of every Metal2 track that the macro draws on: CLK, RS0 to RS7 and D0 to D7."""
+    places = {row["Cell"]: um(row["x"]) for row in template_doc["Bit cell"]}
+    tracks = {row["Strap"]: places[row["Cell"]] + um(row["x"]) for row in template_doc["Metal2 straps"]}
+    tracks |= {row["Pin"]: places[row["Cell"]] + um(row["x"]) for row in template_doc["Pins"]
+               if row["Cell"] == "kodyn_dyn8" and row["Pin"] in bit.DATA}
+    return tracks
+
+
+def intrusions(region, lanes, vertical):
+    """Pieces of region inside the lanes, each lane a (centre, half width) pair across the whole cell."""
+    boxes = [db.Box(centre - half, -FAR, centre + half, FAR) if vertical else db.Box(-FAR, centre - half, FAR, centre + half)
+             for centre, half in lanes]
+    return region & db.Region(boxes)
+
+
+# NETLIST
+
+def test_netlist_is_the_schematic(drawn):
+    ports, instances = read_cdl(ROOT / "cells" / f"{NAME}.cdl", NAME)
+    assert list(drawn.ports) == ports
+    assert [(name, cell, nets) for name, cell, nets in drawn.instances] == instances
+
+
+def test_lef_pins_follow_the_schematic(drawn):
+    ports, _ = read_cdl(ROOT / "cells" / f"{NAME}.cdl", NAME)
+    pins = [line.split()[1] for line in lef.macro(drawn.canvas) if line.startswith("  PIN ")]
+    assert pins == ports
+
+
+# TRACKS KEPT FREE
+
+def test_reserved_metal2_tracks_are_free(drawn, template_doc):
+    r = tech.rules()
+    tracks = reserved_tracks(template_doc)
+    assert len(tracks) == 17
+    lanes = [(x, r.m2_width // 2 + r.m2_space) for x in tracks.values()]
+    for layer in ("Metal2", "Via1"):
+        assert intrusions(layer_region(drawn.canvas, layer), lanes, vertical=True).is_empty(), layer
+
+
+def test_metal3_keeps_to_the_y_track(drawn, template_doc):
+    r = tech.rules()
+    tracks = {row["Signal"]: um(row["y"]) for row in template_doc["Metal3 tracks"]}
+    lanes = [(y, r.m3_width // 2 + r.m3_space) for signal, y in tracks.items() if signal != "Y"]
+    assert len(lanes) == 8
+    for layer in ("Metal3", "Via2"):
+        shapes = layer_region(drawn.canvas, layer)
+        assert not shapes.is_empty(), layer
+        assert intrusions(shapes, lanes, vertical=False).is_empty(), layer
+    metal3 = layer_region(drawn.canvas, "Metal3").bbox()
+    assert metal3.bottom < tracks["Y"] < metal3.top
+
+
+def test_inner_nets_are_not_pins(drawn):
+    text = "\n".join(lef.macro(drawn.canvas))
+    assert "PIN PN" not in text and "PIN DYN" not in text
+    for layer in ("Metal2", "Via1"):
+        for net in ("PN", "DYN"):
+            assert not drawn.canvas.nets[layer][net].is_empty(), f"{net} {layer}"
+            assert (drawn.canvas.nets[layer][net] - drawn.canvas.obstruction(layer)).is_empty(), f"{net} {layer}"
+
+
+# THE LANE CHECK ITSELF
+
+def test_lane_edges_are_the_limit():
+    strap = [(3840, 310)]
+    for left, caught in ((4150, False), (4149, True), (3330, False), (3331, True)):
+        shape = db.Region(db.Box(left, 0, left + 200, 3780))
+        assert intrusions(shape, strap, vertical=True).is_empty() is not caught, left
+    data = [(1260, 310)]
+    for bottom, caught in ((1570, False), (1569, True), (750, False), (751, True)):
+        shape = db.Region(db.Box(0, bottom, 9000, bottom + 200))
+        assert intrusions(shape, data, vertical=False).is_empty() is not caught, bottom
