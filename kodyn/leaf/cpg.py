@@ -26,9 +26,14 @@ def build():
 
     nand_n, short = size("MN_CLK")
     nand_p, _ = size("MP_CLK")
-    delay_n, long = size("MN_DLY1")
-    delay_p, _ = size("MP_DLY1")
-    near, far = canvas.sd_reach(short), canvas.sd_reach(long)
+    near = canvas.sd_reach(short)
+    stages = []
+    for index in (1, 2, 3):
+        n_width, long = size(f"MN_DLY{index}")
+        p_width, p_long = size(f"MP_DLY{index}")
+        if p_long != long:
+            raise ValueError(f"{name}: stage {index} has gates of {long} and {p_long} nm on one poly line")
+        stages.append((n_width, p_width, long))
 
     # COLUMNS
     # NAND3 and the first delay stage share one island; the stack runs FB, CLKI,
@@ -40,47 +45,48 @@ def build():
     pn_right = n2_col + 2 * near
     clk_gate = pn_right + near
     ground = pn_right + 2 * near
-    stage1_gate = ground + far
-    c1_col = ground + 2 * far
     island = edge + r.activ_space + edge
-    ground2 = c1_col + island
-    stage2_gate = ground2 + far
-    c2_col = ground2 + 2 * far
-    ground3 = c2_col + island
-    stage3_gate = ground3 + far
-    clki_col = ground3 + 2 * far
+    grounds, gates, outputs = [], [], []
+    for _, _, long in stages:
+        far = canvas.sd_reach(long)
+        source = outputs[-1] + island if outputs else ground
+        grounds.append(source)
+        gates.append(source + far)
+        outputs.append(source + 2 * far)
+    c1_col, c2_col, clki_col = outputs
 
     # DIFFUSION
     # The NAND3 side is wider than the first stage; each step keeps a
     # poly-to-activ space from the gate beyond it.
+    (n_first, p_first, _), *rest = stages
     nand_end = max(ground, clk_gate + short // 2 + r.sd_width)
     canvas.box("Activ", pn_left - edge, n_bottom, nand_end, n_top)
-    canvas.box("Activ", ground - edge, n_bottom, c1_col + edge, n_bottom + delay_n)
+    canvas.box("Activ", ground - edge, n_bottom, c1_col + edge, n_bottom + n_first)
     canvas.box("Activ", pn_left - edge, p_bottom, ground + edge, p_bottom + nand_p)
-    canvas.box("Activ", clk_gate + short // 2 + r.poly_activ_space, p_bottom, c1_col + edge, p_bottom + delay_p)
-    for left, right in ((ground2, c2_col), (ground3, clki_col)):
-        canvas.box("Activ", left - edge, n_bottom, right + edge, n_bottom + delay_n)
-        canvas.box("Activ", left - edge, p_bottom, right + edge, p_bottom + delay_p)
+    canvas.box("Activ", clk_gate + short // 2 + r.poly_activ_space, p_bottom, c1_col + edge, p_bottom + p_first)
+    for left, right, (n_width, p_width, _) in zip(grounds[1:], outputs[1:], rest):
+        canvas.box("Activ", left - edge, n_bottom, right + edge, n_bottom + n_width)
+        canvas.box("Activ", left - edge, p_bottom, right + edge, p_bottom + p_width)
 
     # GATES
-    n_end, p_end = n_bottom - r.poly_endcap, p_bottom + delay_p + r.poly_endcap
+    n_end = n_bottom - r.poly_endcap
     canvas.gate(fb_gate, short, n_end, TOP_HEAD_Y)
     canvas.gate(clki_gate, short, n_end, CLKI_LINE[1])
     canvas.gate(clk_gate, short, n_end, p_bottom + nand_p + r.poly_endcap)
-    for x in (stage1_gate, stage2_gate, stage3_gate):
-        canvas.gate(x, long, n_end, p_end)
+    for x, (_, p_width, long) in zip(gates, stages):
+        canvas.gate(x, long, n_end, p_bottom + p_width + r.poly_endcap)
 
     # SOURCES AND DRAINS
     canvas.column(pn_left, n_bottom, n_top, "PN", reach_high=p_bottom)
     canvas.column(pn_left, p_bottom, p_bottom + nand_p, "PN", reach_low=n_top)
     canvas.column(n2_col, p_bottom, p_bottom + nand_p, "VDD", reach_high=top_rail)
     canvas.column(pn_right, p_bottom, p_bottom + nand_p, "PN", reach_low=band)
-    for x, top in ((ground, p_bottom + nand_p), (ground2, p_bottom + delay_p), (ground3, p_bottom + delay_p)):
-        canvas.column(x, n_bottom, n_bottom + delay_n, "VSS", reach_low=-half_rail)
-        canvas.column(x, p_bottom, top, "VDD", reach_high=top_rail)
-    for x, net in ((c1_col, "C1"), (c2_col, "C2"), (clki_col, "CLKI")):
-        canvas.column(x, n_bottom, n_bottom + delay_n, net, reach_high=p_bottom)
-        canvas.column(x, p_bottom, p_bottom + delay_p, net, reach_low=n_bottom + delay_n)
+    for index, (x, (n_width, p_width, _)) in enumerate(zip(grounds, stages)):
+        canvas.column(x, n_bottom, n_bottom + n_width, "VSS", reach_low=-half_rail)
+        canvas.column(x, p_bottom, p_bottom + (nand_p if index == 0 else p_width), "VDD", reach_high=top_rail)
+    for x, net, (n_width, p_width, _) in zip(outputs, ("C1", "C2", "CLKI"), stages):
+        canvas.column(x, n_bottom, n_bottom + n_width, net, reach_high=p_bottom)
+        canvas.column(x, p_bottom, p_bottom + p_width, net, reach_low=n_bottom + n_width)
 
     # BAND WIRES
     wire = (band - 105, band + 105)
@@ -90,7 +96,7 @@ def build():
     canvas.poly_contact(clk_contact, band, "CLK")
     canvas.poly_contact(stage1_contact, band, "CLK")
     canvas.box("Metal1", clk_contact - half, wire[0], stage1_contact + half, wire[1], "CLK")
-    for source, gate, drain, net in ((c1_col, stage2_gate, c2_col, "C1"), (c2_col, stage3_gate, clki_col, "C2")):
+    for source, drain, net in ((c1_col, c2_col, "C1"), (c2_col, clki_col, "C2")):
         contact = drain - half - r.m1_space - half
         canvas.poly_contact(contact, band, net)
         canvas.box("Metal1", source - half, wire[0], contact + half, wire[1], net)
