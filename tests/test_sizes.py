@@ -38,3 +38,19 @@ def test_a_changed_width_is_seen():
 def test_garbled_line_fails():
     with pytest.raises(ValueError):
         cdl_devices("MN Y A VSS VSS sg13_lv_nmos w=1.48 l=0.13u\n")
+
+
+def test_even_delay_chain_is_refused(monkeypatch):
+    from kodyn.leaf import cpg
+    table = {device: size for device, size in sizes.SIZES["kodyn_cpg"].items() if not device.endswith("DLY3")}
+    monkeypatch.setitem(sizes.SIZES, "kodyn_cpg", table)
+    with pytest.raises(ValueError):
+        cpg.build()
+
+
+def test_stage_with_two_gate_lengths_is_refused(monkeypatch):
+    from kodyn.leaf import cpg
+    table = dict(sizes.SIZES["kodyn_cpg"], MP_DLY2=(0.45, 0.30))
+    monkeypatch.setitem(sizes.SIZES, "kodyn_cpg", table)
+    with pytest.raises(ValueError):
+        cpg.build()

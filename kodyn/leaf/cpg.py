@@ -27,13 +27,20 @@ def build():
     nand_n, short = size("MN_CLK")
     nand_p, _ = size("MP_CLK")
     near = canvas.sd_reach(short)
+    # DELAY STAGES
+    # The chain has as many stages as the sizes table lists, and an odd count
+    # keeps CLKI the inverse of CLK.
     stages = []
-    for index in (1, 2, 3):
+    while f"MN_DLY{len(stages) + 1}" in sizes.SIZES[name]:
+        index = len(stages) + 1
         n_width, long = size(f"MN_DLY{index}")
         p_width, p_long = size(f"MP_DLY{index}")
         if p_long != long:
             raise ValueError(f"{name}: stage {index} has gates of {long} and {p_long} nm on one poly line")
         stages.append((n_width, p_width, long))
+    if len(stages) % 2 == 0:
+        raise ValueError(f"{name}: {len(stages)} delay stages leave CLKI in phase with CLK")
+    chain = [f"C{index}" for index in range(1, len(stages))] + ["CLKI"]
 
     # COLUMNS
     # NAND3 and the first delay stage share one island; the stack runs FB, CLKI,
@@ -53,7 +60,7 @@ def build():
         grounds.append(source)
         gates.append(source + far)
         outputs.append(source + 2 * far)
-    c1_col, c2_col, clki_col = outputs
+    clki_col = outputs[-1]
 
     # DIFFUSION
     # The NAND3 side is wider than the first stage; each step keeps a
@@ -61,9 +68,9 @@ def build():
     (n_first, p_first, _), *rest = stages
     nand_end = max(ground, clk_gate + short // 2 + r.sd_width)
     canvas.box("Activ", pn_left - edge, n_bottom, nand_end, n_top)
-    canvas.box("Activ", ground - edge, n_bottom, c1_col + edge, n_bottom + n_first)
+    canvas.box("Activ", ground - edge, n_bottom, outputs[0] + edge, n_bottom + n_first)
     canvas.box("Activ", pn_left - edge, p_bottom, ground + edge, p_bottom + nand_p)
-    canvas.box("Activ", clk_gate + short // 2 + r.poly_activ_space, p_bottom, c1_col + edge, p_bottom + p_first)
+    canvas.box("Activ", clk_gate + short // 2 + r.poly_activ_space, p_bottom, outputs[0] + edge, p_bottom + p_first)
     for left, right, (n_width, p_width, _) in zip(grounds[1:], outputs[1:], rest):
         canvas.box("Activ", left - edge, n_bottom, right + edge, n_bottom + n_width)
         canvas.box("Activ", left - edge, p_bottom, right + edge, p_bottom + p_width)
@@ -84,7 +91,7 @@ def build():
     for index, (x, (n_width, p_width, _)) in enumerate(zip(grounds, stages)):
         canvas.column(x, n_bottom, n_bottom + n_width, "VSS", reach_low=-half_rail)
         canvas.column(x, p_bottom, p_bottom + (nand_p if index == 0 else p_width), "VDD", reach_high=top_rail)
-    for x, net, (n_width, p_width, _) in zip(outputs, ("C1", "C2", "CLKI"), stages):
+    for x, net, (n_width, p_width, _) in zip(outputs, chain, stages):
         canvas.column(x, n_bottom, n_bottom + n_width, net, reach_high=p_bottom)
         canvas.column(x, p_bottom, p_bottom + p_width, net, reach_low=n_bottom + n_width)
 
@@ -92,11 +99,11 @@ def build():
     wire = (band - 105, band + 105)
     canvas.box("Metal1", pn_left - half, wire[0], pn_right + half, wire[1], "PN")
     clk_contact = pn_right + half + r.m1_space + half
-    stage1_contact = c1_col - half - r.m1_space - half
+    stage1_contact = outputs[0] - half - r.m1_space - half
     canvas.poly_contact(clk_contact, band, "CLK")
     canvas.poly_contact(stage1_contact, band, "CLK")
     canvas.box("Metal1", clk_contact - half, wire[0], stage1_contact + half, wire[1], "CLK")
-    for source, drain, net in ((c1_col, c2_col, "C1"), (c2_col, clki_col, "C2")):
+    for source, drain, net in zip(outputs, outputs[1:], chain):
         contact = drain - half - r.m1_space - half
         canvas.poly_contact(contact, band, net)
         canvas.box("Metal1", source - half, wire[0], contact + half, wire[1], net)
