@@ -42,15 +42,18 @@ def test_garbled_line_fails():
 
 def test_even_delay_chain_is_refused(monkeypatch):
     from kodyn.leaf import cpg
-    table = {device: size for device, size in sizes.SIZES["kodyn_cpg"].items() if not device.endswith("DLY3")}
-    monkeypatch.setitem(sizes.SIZES, "kodyn_cpg", table)
+    table = sizes.SIZES["kodyn_cpg"]
+    last = max(int(device[6:]) for device in table if device.startswith("MN_DLY"))
+    shorter = {device: size for device, size in table.items() if device not in (f"MN_DLY{last}", f"MP_DLY{last}")}
+    monkeypatch.setitem(sizes.SIZES, "kodyn_cpg", shorter)
     with pytest.raises(ValueError):
         cpg.build()
 
 
 def test_stage_with_two_gate_lengths_is_refused(monkeypatch):
     from kodyn.leaf import cpg
-    table = dict(sizes.SIZES["kodyn_cpg"], MP_DLY2=(0.45, 0.30))
+    width, length = sizes.SIZES["kodyn_cpg"]["MP_DLY1"]
+    table = dict(sizes.SIZES["kodyn_cpg"], MP_DLY1=(width, length + 0.01))
     monkeypatch.setitem(sizes.SIZES, "kodyn_cpg", table)
     with pytest.raises(ValueError):
         cpg.build()
