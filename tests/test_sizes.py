@@ -38,3 +38,22 @@ def test_a_changed_width_is_seen():
 def test_garbled_line_fails():
     with pytest.raises(ValueError):
         cdl_devices("MN Y A VSS VSS sg13_lv_nmos w=1.48 l=0.13u\n")
+
+
+def test_even_delay_chain_is_refused(monkeypatch):
+    from kodyn.leaf import cpg
+    table = sizes.SIZES["kodyn_cpg"]
+    last = max(int(device[6:]) for device in table if device.startswith("MN_DLY"))
+    shorter = {device: size for device, size in table.items() if device not in (f"MN_DLY{last}", f"MP_DLY{last}")}
+    monkeypatch.setitem(sizes.SIZES, "kodyn_cpg", shorter)
+    with pytest.raises(ValueError):
+        cpg.build()
+
+
+def test_stage_with_two_gate_lengths_is_refused(monkeypatch):
+    from kodyn.leaf import cpg
+    width, length = sizes.SIZES["kodyn_cpg"]["MP_DLY1"]
+    table = dict(sizes.SIZES["kodyn_cpg"], MP_DLY1=(width, length + 0.01))
+    monkeypatch.setitem(sizes.SIZES, "kodyn_cpg", table)
+    with pytest.raises(ValueError):
+        cpg.build()
