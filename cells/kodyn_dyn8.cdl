@@ -17,6 +17,6 @@ MN_RS6 DYN RS6 S6 VSS sg13_lv_nmos w=0.90u l=0.13u
 MN_D6 S6 D6 VSS VSS sg13_lv_nmos w=0.90u l=0.13u
 MN_RS7 DYN RS7 S7 VSS sg13_lv_nmos w=0.90u l=0.13u
 MN_D7 S7 D7 VSS VSS sg13_lv_nmos w=0.90u l=0.13u
-MP_PU DYN PN VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+MP_PU DYN PN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 MP_K DYN KN VDD VDD sg13_lv_pmos w=0.22u l=0.13u
 .ENDS
