@@ -142,7 +142,7 @@ MACRO kodyn_dyn8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 2.835 0.73 3.12 ;
+        RECT 0.335 2.835 0.65 3.125 ;
     END
   END PN
   PIN KN
@@ -163,9 +163,9 @@ MACRO kodyn_dyn8
         RECT 4.48 0.76 4.64 1.02 ;
         RECT 6.4 0.76 6.56 1.02 ;
         RECT 8.32 0.76 8.48 1.02 ;
-        RECT 0.4 1.02 8.56 1.31 ;
+        RECT 0.32 1.02 8.56 1.31 ;
         RECT 8.56 1.02 8.72 1.51 ;
-        RECT 0.4 1.31 0.56 2.65 ;
+        RECT 0.32 1.31 0.48 2.45 ;
         RECT 8.535 1.51 8.745 2.17 ;
         RECT 8.56 2.17 8.72 2.65 ;
     END
@@ -177,7 +177,7 @@ MACRO kodyn_dyn8
     PORT
       LAYER Metal1 ;
         RECT 7.99 2.39 8.15 3.56 ;
-        RECT 0.91 2.49 1.07 3.56 ;
+        RECT 0.83 2.49 0.99 3.56 ;
         RECT 0 3.56 9.12 4 ;
     END
   END VDD

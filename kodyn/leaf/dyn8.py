@@ -10,7 +10,7 @@ DYN_BAR = (1020, 1310)
 # drain columns end a Metal1 space below the PN and KN landings.
 PMOS_BOTTOM = 2370
 PMOS_HEAD_Y = 2990
-PULLUP_DRAIN = 480
+PULLUP_DRAIN = 400
 KEEPER_DRAIN = 8640
 
 
@@ -78,17 +78,23 @@ def build():
     pull_width, _ = sizes.size_nm(name, "MP_PU")
     keeper_width, _ = sizes.size_nm(name, "MP_K")
     reach = canvas.sd_reach(length)
+    # The pull-up is wider than the keeper, so it grows downwards from a poly
+    # contact space below its gate head; its gate ends a poly space clear of the
+    # RS0 head, which is why its drain sits left of the PN track.
     up_gate, up_source = PULLUP_DRAIN + reach, PULLUP_DRAIN + 2 * reach
-    canvas.box("Activ", PULLUP_DRAIN - edge, PMOS_BOTTOM, up_source + edge, PMOS_BOTTOM + pull_width)
-    canvas.gate(up_gate, length, PMOS_BOTTOM - r.poly_endcap, PMOS_HEAD_Y)
-    canvas.column(PULLUP_DRAIN, PMOS_BOTTOM, PMOS_BOTTOM + pull_width, "DYN", reach_low=DYN_BAR[0])
-    canvas.column(up_source, PMOS_BOTTOM, PMOS_BOTTOM + pull_width, "VDD", reach_high=template.HEIGHT + half_rail)
+    up_top = PMOS_HEAD_Y - half - r.polycont_activ_space
+    up_bottom = min(PMOS_BOTTOM, up_top - pull_width)
+    canvas.box("Activ", PULLUP_DRAIN - edge, up_bottom, up_source + edge, up_bottom + pull_width)
+    canvas.gate(up_gate, length, up_bottom - r.poly_endcap, PMOS_HEAD_Y)
+    canvas.column(PULLUP_DRAIN, up_bottom, up_bottom + pull_width, "DYN", reach_low=DYN_BAR[0])
+    canvas.column(up_source, up_bottom, up_bottom + pull_width, "VDD", reach_high=template.HEIGHT + half_rail)
     rows = template.LANDINGS[name]
     pins = template.PIN_TRACKS[name]
     pad_top = PMOS_HEAD_Y + half + r.cont_m1_endcap
     x_contact = up_source - half - r.m1_space - half
-    canvas.poly_contact(x_contact, PMOS_HEAD_Y, "PN",
-                        pad=(pins["PN"] - via_half, x_contact + half, rows["PN"] - via_side, pad_top))
+    pad_left, pad_bottom, pad_right = pins["PN"] - via_half, rows["PN"] - via_side, x_contact + half
+    pn_top = max(pad_top, pad_bottom + canvas.area_length(pad_right - pad_left))
+    canvas.poly_contact(x_contact, PMOS_HEAD_Y, "PN", pad=(pad_left, pad_right, pad_bottom, pn_top))
 
     # The keeper is narrower than a contact with its enclosure, so its source and
     # drain widen beyond a poly-to-activ space from the gate.
