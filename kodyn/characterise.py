@@ -28,6 +28,9 @@ SETUP_BRACKET = (0.2 * NS, -0.7 * NS)
 HOLD_BRACKET = (0.9 * NS, 0.0)
 PUSHOUT = 0.05
 HOLD_DIP = 0.10
+# The boundary moves by about 2 ps between a 10 ps and a 2 ps time step, where Y's
+# dip changes by 3% of VDD a picosecond, so each constraint is stated this much later.
+GUARD = 5e-12
 SHARE_TOLERANCE = 0.01
 
 # CLOCK LIMITS
@@ -325,12 +328,12 @@ def _search(simulator, pin, clock_slew, data_slew, kind):
         def works(offset):
             job = _constraint_job(simulator, pin, clock_slew, data_slew, offset, f"{tag}/{next(trials)}")
             return clear_delay(simulator.run(job), vdd) <= nominal * (1 + PUSHOUT)
-        return bisect(works, *SETUP_BRACKET, SEARCH_STEPS)
+        return bisect(works, *SETUP_BRACKET, SEARCH_STEPS) + GUARD
 
     def works(offset):
         job = _constraint_job(simulator, pin, clock_slew, data_slew, -offset, f"{tag}/{next(trials)}")
         return holds_high(simulator.run(job), vdd)
-    return bisect(works, *HOLD_BRACKET, SEARCH_STEPS)
+    return bisect(works, *HOLD_BRACKET, SEARCH_STEPS) + GUARD
 
 
 def bit_constraints(simulator, log=print):

@@ -10,7 +10,32 @@ discharged, and a keeper gated by the output holds it high between pulses.
 
 Every leaf cell is one row of the kit's CoreSite, 3.78 um tall, so Kodyn cells
 share rows, rails and the router's grid with sg13g2_stdcell. The slice template
-is published in [doc/template.rst](doc/template.rst).
+is published in [doc/template.rst](doc/template.rst), and the sizing of the
+circuit in [doc/sizing.rst](doc/sizing.rst).
+
+One bit is the cell kodyn_cpgmux8_x2: kodyn_cpg, kodyn_dyn8 and kodyn_out_x2
+abutted in one row. It behaves as a flip-flop whose preset and next state are
+both F = RS0&D0 | ... | RS7&D7. F high sets Y at once, and a rising CLK with F
+low clears it.
+
+## Clocking contract
+
+RS and D change only while CLK is low. They are launched from the falling clock
+edge and settle a setup time before the rising edge. The cell samples its inputs
+over a window after the rising edge, while the pulse on PN lasts, and its
+Liberty carries that window as hold and removal on every RS and D pin.
+
+Fixing hold on a rising-edge launch is not allowed. An input launched from the
+rising edge with enough delay to meet hold changes while CLK is high, after the
+pulse. If it rises, Y rises with it; if it falls, Y stays high until the next
+rising edge. Y then mixes two results while every timing check passes.
+
+Y is valid from the clear that follows a rising CLK edge until the falling edge
+that launches the next inputs, plus the shortest input-to-Y delay. The flops
+that read Y therefore capture on the falling edge. A flop that read Y on the
+rising edge would capture the OR of two successive results, with clean timing.
+The kit has no falling-edge flop, so a block puts sg13g2_dfrbp cells behind a
+clock inverter.
 
 ## Cells
 
@@ -20,12 +45,13 @@ is published in [doc/template.rst](doc/template.rst).
 | kodyn_cpg | three-stage delay chain and static NAND3, PN = !(CLK & CLKI & FB) | 5.76 x 3.78 | klayout.db |
 | kodyn_dyn8 | eight RS/D stacks on DYN, pull-up MP_PU and keeper MP_K | 9.12 x 3.78 | klayout.db |
 | kodyn_out_x2 | output inverter, two fingers each way | 1.92 x 3.78 | klayout.db |
+| kodyn_cpgmux8_x2 | one bit: kodyn_cpg, kodyn_dyn8 and kodyn_out_x2 with their joining wires | 16.8 x 3.78 | klayout.db, leaf cells placed |
 
-The bit cells, the peers, the drivers, the row ends and the 16-bit macro are
-listed in `signoff/kodyn.toml` and are not built yet. Each of them stands in
+The peer bits, the drivers, the row ends and the 16-bit macro are listed in
+`signoff/kodyn.toml` and are not built yet. Each of them stands in
 `signoff/pending` with the release that brings it.
 
-All four cells are drawn with klayout.db by the builders in `kodyn/leaf/`, with
+All five cells are drawn with klayout.db by the builders in `kodyn/leaf/`, with
 every rule value read from c4m-pdk-ihpsg13g2's technology and the slice numbers
 from `kodyn/template.py`. Device sizes live in `kodyn/sizes.py`, and a test holds
 the hand-written CDL in `cells/` to them.
@@ -40,12 +66,46 @@ no cell of this library could be taken from it, and each is drawn directly.
 - kodyn_tap: c4m-flexcell has no tie cell on our template. Ours keeps the kit's
   rail contact grid so that it meets kit cells in the rows above and below.
 - kodyn_cpg: the CLKI return to its NAND3 gate is a GatPoly line over the PMOS,
-  and the delay stages use 0.35 um channels, neither of which the flexcell
+  and the delay stages use 0.42 um channels, neither of which the flexcell
   canvas places at 3.78 um.
 - kodyn_dyn8: the sixteen stack gates are contacted in two rows above one
   diffusion and land under the Metal2 strap tracks, and the 0.22 um keeper has
   widened source and drain. The flexcell canvas offers neither at 3.78 um.
 - kodyn_out_x2: the trial's own inverter fails at 3.78 um.
+- kodyn_cpgmux8_x2: places the three leaf cells and joins PN and DYN on Metal2
+  and Y on the Metal3 Y track, none of which c4m-flexcell draws.
+
+## Models
+
+Liberty and Verilog views of kodyn_out_x2 and kodyn_cpgmux8_x2 come from our
+own ngspice runs on the netlists that `signoff extract` writes.
+
+```sh
+make extract
+python -m kodyn characterise --netlists build/extracted --out build/lib
+make models
+```
+
+The characteriser runs one ngspice thread per simulation in a folder of its own
+under `build/char`, as many at once as there are cores (`--jobs`). Its table
+grids and search step counts are fixed numbers, so a run always takes the same
+simulations. `make models` copies the result to `lib/kodyn_typ_1p20V_25C.lib`,
+`lib/kodyn_slow_1p08V_125C.lib` and the Verilog models in `cells/`, all of which
+are committed and compared with a fresh run by signoff.
+
+| view | content |
+|---|---|
+| kodyn_out_x2 | delay, slew and energy tables from A, pin capacitance, leakage of both states |
+| kodyn_cpgmux8_x2, Y | `ff (IQ, IQN)` with `next_state` and `preset` both F; a rising_edge arc from CLK with fall tables only; a combinational_rise arc, positive unate, from every RS and D pin |
+| kodyn_cpgmux8_x2, RS and D | setup, hold, recovery and removal to the rising CLK edge, for a falling F |
+| kodyn_cpgmux8_x2, CLK | max_transition 0.3 ns, which ends its index; min_pulse_width_high and low and min_period from a search at the slow corner |
+| Verilog | the same flip-flop with specify delays, `$setuphold` and `$recrem` taken from the typical Liberty file |
+
+The rising arcs are combinational_rise rather than preset arcs, since OpenSTA
+does not search through preset and clear arcs by default and a rising Y would
+have no arrival time. Row selects are one-hot, so the bit's `legal` setting in
+`signoff/kodyn.toml` excludes two selects high, and each delay is that of the
+slowest stack.
 
 ## Set-up
 
@@ -62,20 +122,22 @@ make check
 
 The first command writes the GDS, LEF, CDL and Verilog of every built cell.
 `python -m kodyn leaf --cell dyn8 --out DIR` writes one cell. The second is the
-test command that CI runs. It rebuilds every cell from source, runs
+test command that CI runs. It rebuilds every cell from source, extracts the two
+characterised cells, characterises them at typ and slow, runs
 `signoff run signoff/kodyn.toml` whole, runs pytest, prints `signoff/pending`
-and prints the minutes of each stage. It fails when signoff or pytest fails.
-While the pending list holds rows, signoff ends with SIGNOFF OPEN, which is not
-a sign-off.
+and prints the minutes of each stage. It fails when a stage fails. While the
+pending list holds rows, signoff ends with SIGNOFF OPEN, which is not a
+sign-off.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
-| kodyn/ | the Python package: technology rules, slice template, sizes, leaf builders, LEF writer, command line |
-| cells/ | hand-written CDL of every cell, Verilog of the cells with logic |
-| lef/ | committed LEF views, compared with rebuilt ones by signoff |
+| kodyn/ | the Python package: technology rules, slice template, sizes, leaf and bit builders, LEF, Liberty and Verilog writers, characteriser, command line |
+| cells/ | hand-written CDL of every cell, Verilog of the cells with logic (generated for the characterised cells) |
+| lef/, lib/ | committed LEF and Liberty views, compared with rebuilt ones by signoff |
+| benches/ | ngspice decks for the specification rows |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | pytest, with the planted faults in tests/faults/ |
-| doc/ | slice template and the design review table |
+| tests/ | pytest, with inputs we wrote in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | slice template, sizing note and the design review table |
 | tools/ | the stage runner of `make check` and the c4m-flexcell trial |
