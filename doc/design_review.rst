@@ -23,9 +23,9 @@ exists and passes.
      - CI is budgeted at 45 minutes on 2 cores. The bit cell is characterised in CI
        and the macro's tables are built from it with the strap wiring. The macro is
        re-simulated whole only by make macro-signoff.
-     - ``make check`` prints the minutes of each stage. The run pinned to two CPUs
-       and the top and bottom bit cross-check come with characterisation in
-       release 1 step 2 and the macro in step 3.
+     - ``make check`` prints the minutes of each stage, and the run pinned to two
+       CPUs is recorded under CI time below. The top and bottom bit cross-check
+       comes with the macro in release 1 step 3.
    * - DR2
      - A flop on the same clock edge changes D0 inside the pulse. The cell clears Y
        at that edge, while a flip-flop model with setup and recovery only keeps Y
@@ -34,15 +34,18 @@ exists and passes.
      - Liberty and Verilog carry hold and removal on every RS and D pin over the
        capture window. The pulse is kept near its lower bound, and the block and
        the study launch inputs on the falling edge.
-     - signoff arcs on the bit's hold and removal (release 1 step 2) and the
-       block's timing (release 1 step 4).
+     - signoff arcs simulates every hold and removal of the bit at its value and
+       30% short of it, and ``tests/test_crosscheck.py`` repeats D0's hold with a
+       hand-written deck. The block's timing comes in release 1 step 4.
    * - DR3
      - The low-DYN hold time as a Liberty minimum period fails a 2 ns clock, and
        the real short-period limits are missing.
      - high
      - min_pulse_width high and low and min_period on CLK come from a search at
        slow. The longest clock stop goes to the datasheet and bit_hold_low only.
-     - signoff arcs on the pulse widths and the bit_hold_low row (release 1 step 2).
+     - signoff does not simulate pulse widths, so ``tests/test_crosscheck.py`` runs
+       a hand-written deck at each limit and 30% short of it. The bit_hold_low row
+       passes at typ and slow.
    * - DR4
      - The flow's stock track file swaps the Metal2 and Metal3 pitches, so most of
        the macro's left-edge pins miss a router track.
@@ -74,22 +77,23 @@ exists and passes.
      - medium
      - The row asks for DYN at 90% of VDD by the next falling clock edge at
        500 MHz, keeper included, with 100 fF on Y.
-     - the bit bench for bit_precharge at typ and slow (release 1 step 2).
+     - the bit bench for bit_precharge, met at typ and slow after extraction.
    * - DR8
      - At sf and 125 C the off PMOS leak more than the off stacks, so a low DYN
        drifts up in a few microseconds, while the slow corner states no limit.
      - medium
      - The corner sf_hot is added to the locked corner limits, and the lowest
        frequency and clock stop come from the worst corner.
-     - make corners with bit_hold_low at sf_hot (release 1 step 2 onwards). CI does
-       not run sf_hot.
+     - ``benches/clockstop.sp`` at sf_hot through ``signoff/kodyn_corners.toml``, run
+       by hand. make corners is not built yet and CI does not run sf_hot.
    * - DR9
      - A slow CLK ramp shifts or collapses the pulse, and the plan gave CLK no slew
        limit.
      - medium
      - Liberty gives CLK a max_transition of 300 ps and ends its index there. The
        cpg rows run at CLK ramps of 20 ps and 300 ps.
-     - the cpg bench rows at both clk_slew values (release 1 step 2).
+     - the cpg bench rows at both clk_slew values, met at typ and slow, and the
+       bit's Liberty.
    * - DR10
      - The 8-input bit uses all nine Metal3 tracks of a slice, so 16 and 32 inputs
        have none, and a 32-input DYN precharges too slowly.
@@ -126,13 +130,55 @@ patch the kodyn_dyn8 generator, and both must fail lvs:kodyn_dyn8.
      - ``tests/faults/dyn8_keeper_drain_cut.patch``
      - lvs:kodyn_dyn8
 
+Third fault
+-----------
+
+The third planted fault cuts the delay chain of kodyn_cpg to one stage, in the
+sizes table and the schematic alike, so LVS still passes and PN no longer pulses.
+It is entered twice, once for each check that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - delay chain cut to one stage
+     - ``tests/faults/cpg_delay_shortened.patch``
+     - spec:cpg_pulse_depth
+   * - delay chain cut to one stage
+     - ``tests/faults/cpg_delay_shortened.patch``
+     - logic:kodyn_cpgmux8_x2
+
 Second review
 -------------
 
-A second reading of the plan gave four more cases. None of them could be
-simulated yet, because the bit cell, its Liberty and the wider fan-in do not
-exist. Each stands in ``signoff/pending`` under a ``review:`` key until its part
-lands.
+A second reading of the plan gave four more cases. Each is now answered by a row
+of the third part of the table below, which the plan took up as DR12 to DR15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Id
+     - Failing case
+     - Answered by
+   * - R2.1
+     - Y is valid only until CLK falls, and a rising-edge flop on Y reads the OR
+       of two results.
+     - DR12
+   * - R2.2
+     - A rising Y carried only by preset arcs is untimed in OpenSTA.
+     - DR13
+   * - R2.3
+     - An input that just meets hold leaves DYN partly charged and floating.
+     - DR14, which DR16 and DR17 replace
+   * - R2.4
+     - RS8 to RS31 of a wider bit have no Metal2 track.
+     - DR15
+
+Rounds two and three
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -141,40 +187,71 @@ lands.
    * - Id
      - Failing case
      - Severity
-     - Rule for the part, or reason for none
+     - Fix, or reason for none
      - Covered by
-   * - R2.1
-     - Y is valid only from its clear after the rising edge until CLK falls. A
-       rising-edge flop on Y reads the OR of two successive results, and a bench
-       that samples while CLK is high passes anyway.
+   * - DR12
+     - Y is valid only from its clear after the rising edge until the falling
+       edge, so a flop that reads Y on the rising edge captures the OR of two
+       results with clean timing.
      - high
-     - The datasheet states the valid window of Y. The flops that read Y are
-       clocked on the falling edge, and every function bench samples Y just
-       before that edge.
-     - bit_function (release 1 step 2), macro_function (step 3) and the block
-       (step 4).
-   * - R2.2
-     - The rise of Y comes only through preset arcs, which OpenSTA does not search
-       by default, so a rising Y is untimed in the block.
+     - The flops that read Y capture on the falling edge, and every function
+       bench samples Y just before a falling edge. The README states the valid
+       window.
+     - bit_function samples before each falling edge and meets its row at typ and
+       slow. macro_function comes in release 1 step 3 and the block's falling-edge
+       flops in step 4, pending as review:y_capture_edge.
+   * - DR13
+     - A rising Y carried only by preset arcs has no arrival time in OpenSTA, so
+       the data path through the bit ships untimed.
      - high
-     - The bit's Liberty gives RS and D a timed path to a rising Y that OpenSTA
-       follows, and the block's timing report must show a D-to-Y rising path.
-     - the bit's Liberty (release 1 step 2) and doc/block.rst (step 4).
-   * - R2.3
-     - An input that just meets hold leaves DYN partly charged with nothing to pull
-       it back, so Y can fall long before the next edge.
-     - high
-     - A hold or removal point is accepted only if Y then stays above 90% of VDD
-       for the longest clock stop of the datasheet, with every input low, at
-       sf_hot too.
-     - the characteriser's hold and removal search (release 1 step 2).
-   * - R2.4
-     - A 16- or 32-input bit stacks two or four slices, so RS8 to RS31 must pass
-       every kodyn_dyn8 too, but its Metal2 tracks are taken. Of its 19 tracks, 8
-       carry RS0 to RS7, 8 take the data landings, and the spares at 0.48 um and
-       8.64 um hold PN, KN and DYN.
+     - The rising arcs from every RS and D pin are combinational_rise, positive
+       unate. The falling arc comes from CLK.
+     - ``tests/test_sta_path.py`` times a path from a falling-edge flop through D0
+       to a rising Y with its setup and hold at a second falling-edge flop, at typ
+       and slow, and finds no path when the arcs are preset arcs. signoff's
+       liberty and arcs checks judge the combinational_rise arcs and pass. The
+       block's report comes in release 1 step 4, pending as review:y_rise_timed.
+   * - DR14
+     - An input that just meets hold leaves DYN partly charged under a high Y.
+     - medium
+     - Superseded by DR16 and DR17.
+     - DR17.
+   * - DR15
+     - kodyn_dyn8 keeps only nine Metal2 tracks free, so RS8 to RS31 of a 16- or
+       32-input bit have no track.
      - high for release 4
-     - The release 4 template must assign RS8 to RS31 before kodyn_stk8 is drawn.
-       Metal4 over kodyn_cpg and kodyn_dyn8 has 31 tracks, enough for 24 selects,
-       but their landings through Metal3 and Metal2 have not been tried.
-     - still open, a trial four-slice bit in release 4.
+     - RS8 to RS31 run on Metal4 over the cpg and dyn8 columns and land through
+       the free Metal3 track of the extra slices.
+     - the trial four-slice bit of release 4, pending as review:wide_fanin_tracks.
+   * - DR16
+     - A block may fix hold on a rising-edge launch. An input then changes while
+       CLK is high, after the pulse, and Y mixes two results while every check
+       passes.
+     - high
+     - RS and D change only while CLK is low, launched from the falling edge. The
+       README states the contract and why hold may not be fixed on a rising-edge
+       launch.
+     - the README now. make block fails a path into an RS or D pin that starts at
+       a rising edge, with a planted case, in release 1 step 4, pending as
+       review:rising_edge_launch.
+   * - DR17
+     - A hold that keeps Y high for the whole stated clock stop cannot be met,
+       and within the contract the floating low DYN never arises while CLK is
+       high.
+     - medium
+     - Hold and removal are the physical capture window, found by search and
+       stated 5 ps past the boundary. A bench at sf_hot stops the clock for 10 us
+       low and high and states how long Y holds after an input falls at a given
+       hold point.
+     - signoff arcs finds the bit disturbed 30% short of every hold and removal.
+       ``benches/clockstop.sp`` runs at sf_hot by hand, and its figures are in the
+       sizing note. It has no specification rows and make corners is not built
+       yet, pending as review:clock_stop_sf_hot.
+
+CI time
+-------
+
+DR1 asks for CI to end within 45 minutes on two cores. The run pinned to two CPUs
+is recorded here.
+
+CI_TIME_TABLE

@@ -38,7 +38,6 @@ PULSE_STEPS = 8
 HIGH_BRACKET = (1.5 * NS, 0.05 * NS)
 LOW_BRACKET = (1.5 * NS, 0.05 * NS)
 PERIOD_BRACKET = (4.0 * NS, 0.4 * NS)
-FUNCTION_LOAD = 0.1 * PF
 
 BIT = "kodyn_cpgmux8_x2"
 INVERTER = "kodyn_out_x2"
@@ -447,14 +446,17 @@ def clock_limits(simulator):
     relaxed = HIGH_BRACKET[0]
     trials = iter(range(10 ** 6))
 
-    def trial(high, low, before_fall, before_rise, kind):
-        job, rises, falls = _pattern_job(simulator, high, low, CONSTRAINT_LOAD, f"{BIT}/{kind}/{next(trials)}")
+    # The pulse widths are found at the largest load, where the keeper takes
+    # over latest. The period is found at the constraint load, with Y read
+    # before both edges, so that it leaves the output's own delay to the arcs.
+    def trial(high, low, load, before_fall, before_rise, kind):
+        job, rises, falls = _pattern_job(simulator, high, low, load, f"{BIT}/{kind}/{next(trials)}")
         return pattern_errors(simulator.run(job), vdd, rises, falls, before_fall, before_rise) == 0
 
     tasks = {
-        "min_pulse_width_high": lambda h: trial(h, relaxed, False, True, "high"),
-        "min_pulse_width_low": lambda l: trial(relaxed, l, True, False, "low"),
-        "min_period": lambda p: trial(p / 2, p / 2, True, True, "period"),
+        "min_pulse_width_high": lambda h: trial(h, relaxed, LOADS[-1], False, True, "high"),
+        "min_pulse_width_low": lambda l: trial(relaxed, l, LOADS[-1], True, False, "low"),
+        "min_period": lambda p: trial(p / 2, p / 2, CONSTRAINT_LOAD, True, True, "period"),
     }
     brackets = {"min_pulse_width_high": HIGH_BRACKET, "min_pulse_width_low": LOW_BRACKET, "min_period": PERIOD_BRACKET}
     with concurrent.futures.ThreadPoolExecutor(max_workers=simulator.jobs) as pool:

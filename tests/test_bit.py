@@ -87,3 +87,35 @@ def test_lane_edges_are_the_limit():
     for bottom, caught in ((1570, False), (1569, True), (750, False), (751, True)):
         shape = db.Region(db.Box(0, bottom, 9000, bottom + 200))
         assert intrusions(shape, data, vertical=False).is_empty() is not caught, bottom
+
+
+# AREA AGAINST THE STRETCH ROW
+
+def lef_area_um2(text, cell):
+    """Area of a macro's SIZE statement in a LEF text."""
+    import re
+    match = re.search(rf"MACRO {cell}\b.*?SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.S)
+    if not match:
+        raise ValueError(f"no SIZE for {cell}")
+    return float(match[1]) * float(match[2])
+
+
+def stretch_limit(name):
+    import tomllib
+    with open(ROOT / "signoff" / "kodyn.limits.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    return rows[name]["max"]
+
+
+def test_boundary_area_meets_the_stretch_row():
+    area = lef_area_um2((ROOT / "lef" / f"{NAME}.lef").read_text(), NAME)
+    assert area == pytest.approx(16.8 * 3.78)
+    assert area <= stretch_limit("bit_area")
+
+
+def test_area_reader_cases():
+    limit = stretch_limit("bit_area")
+    just_past = f"MACRO big\n  SIZE {limit / 3.78 + 0.001:.3f} BY 3.78 ;\nEND big\n"
+    assert lef_area_um2(just_past, "big") > limit
+    with pytest.raises(ValueError):
+        lef_area_um2("MACRO big\n  SIZE 17 3.78 ;\n", "big")

@@ -71,9 +71,9 @@ def test_d0_setup_is_met_and_tight(tmp_path):
     assert hold_run(tmp_path, "short", -setup + 0.3 * abs(setup))["clear_delay"] > 1.05 * nominal
 
 
-def clock_errors(tmp_path, name, high_ns, low_ns, before_fall, before_rise):
+def clock_errors(tmp_path, name, high_ns, low_ns, load_ff, before_fall, before_rise):
     measured = run_deck(tmp_path / name, CASES / "bit_clock.sp",
-                        {"NETLIST": netlist(BIT), "HIGH": f"{high_ns}n", "LOW": f"{low_ns}n"})
+                        {"NETLIST": netlist(BIT), "HIGH": f"{high_ns}n", "LOW": f"{low_ns}n", "LOAD": f"{load_ff}f"})
     errors = 0
     for prefix, pattern, used in (("fall", FALL_PATTERN, before_fall), ("rise", RISE_PATTERN, before_rise)):
         for index, level in enumerate(pattern, 1):
@@ -89,9 +89,9 @@ def test_clock_limit_holds_and_is_tight(tmp_path, attribute):
     for name, scale, works in (("at", 1.0, True), ("short", 0.7, False)):
         value = limit * scale
         if attribute == "min_pulse_width_high":
-            errors = clock_errors(tmp_path, name, value, RELAXED_NS, False, True)
+            errors = clock_errors(tmp_path, name, value, RELAXED_NS, 150, False, True)
         elif attribute == "min_pulse_width_low":
-            errors = clock_errors(tmp_path, name, RELAXED_NS, value, True, False)
+            errors = clock_errors(tmp_path, name, RELAXED_NS, value, 150, True, False)
         else:
-            errors = clock_errors(tmp_path, name, value / 2, value / 2, True, True)
+            errors = clock_errors(tmp_path, name, value / 2, value / 2, 5, True, True)
         assert (errors == 0) == works, f"{attribute} at {value:.3f} ns: {errors} wrong samples"

@@ -15,7 +15,7 @@ vd0 D0 0 pwl(0 1.08 {0.5n+period-16.7p} 1.08 {0.5n+period+16.7p} 0
 + {0.5n+6*period-16.7p} 0 {0.5n+6*period+16.7p} 1.08
 + {0.5n+7*period-16.7p} 1.08 {0.5n+7*period+16.7p} 0)
 xdut CLK RS0 0 0 0 0 0 0 0 D0 0 0 0 0 0 0 0 Y VDD VSS kodyn_cpgmux8_x2
-cload Y 0 5f
+cload Y 0 LOAD
 
 .tran 10p {0.5n+8*period+1.5n}
 * Y just before each falling edge, and just before each following rising edge.
