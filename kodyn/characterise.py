@@ -255,9 +255,6 @@ def _edge_tables(grid):
 
 def bit_arcs(simulator, log=print):
     """Delay, slew and energy tables of the bit, with identical stacks shared where they match."""
-    vdd = simulator.corner.vdd
-    del vdd
-
     # CLOCK ARC ON THE SLOWEST STACK
     point = SHARE_POINT
     runs = simulator.run_all([_clock_job(simulator, k, *point) for k in range(STACKS)])

@@ -65,6 +65,17 @@ def _staging(out):
         raise UsageError(f"cannot write {out}: {error.strerror}") from error
 
 
+def _publish(staging, out, names):
+    """Move finished files from the staging folder to --out, so that a failed run writes nothing there."""
+    out = pathlib.Path(out)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            os.replace(staging / name, out / name)
+    except OSError as error:
+        raise UsageError(f"cannot write {out}: {error.strerror}") from error
+
+
 def leaf(args):
     _check_kit()
     names = _cells(args)
@@ -81,13 +92,7 @@ def leaf(args):
                 if source.exists():
                     shutil.copyfile(source, staging / source.name)
                     written.append(source.name)
-        out = pathlib.Path(args.out)
-        try:
-            out.mkdir(parents=True, exist_ok=True)
-            for name in written:
-                os.replace(staging / name, out / name)
-        except OSError as error:
-            raise UsageError(f"cannot write {out}: {error.strerror}") from error
+        _publish(staging, args.out, written)
     finally:
         shutil.rmtree(staging, ignore_errors=True)
     for name in written:
@@ -141,13 +146,7 @@ def characterise(args):
                 (staging / f"{char.INVERTER}.v").write_text(verilog.inverter(cells[0], path, point))
                 (staging / f"{char.BIT}.v").write_text(verilog.flop(cells[1], path, point, constraint_point, char.STACKS))
                 written += [f"{char.INVERTER}.v", f"{char.BIT}.v"]
-        out = pathlib.Path(args.out)
-        try:
-            out.mkdir(parents=True, exist_ok=True)
-            for name in written:
-                os.replace(staging / name, out / name)
-        except OSError as error:
-            raise UsageError(f"cannot write {out}: {error.strerror}") from error
+        _publish(staging, args.out, written)
     except (ngspice.SimulationError, char.CharacteriseError, char.MeasureError, char.SearchError) as error:
         raise UsageError(str(error)) from error
     finally:

@@ -105,6 +105,15 @@ def liberty_value(text, cell, pin, related, table, first, second):
     raise LibertyError(f"no {table} from {related} to {pin} in {cell}")
 
 
+def liberty_constraint(text, cell, pin, kind):
+    """The first entry of a pin's fall_constraint table of one timing type, in ns."""
+    body = liberty_group(liberty_group(text, "cell", cell), "pin", pin)
+    match = re.search(rf"timing_type : {kind};\s+fall_constraint \(\w+\) \{{.*?values \( \\\s+\"([-0-9.e]+),", body, re.S)
+    if not match:
+        raise LibertyError(f"no {kind} on {cell}/{pin}")
+    return float(match[1])
+
+
 def liberty_attribute(text, cell, pin, name):
     body = liberty_group(liberty_group(text, "cell", cell), "pin", pin)
     match = re.search(rf"^\s*{name} : ([^;]+);", body, re.M)

@@ -78,3 +78,25 @@ def test_bit_writes_its_views(tmp_path):
     if (ROOT / "cells" / "kodyn_cpgmux8_x2.v").exists():
         expected.append("kodyn_cpgmux8_x2.v")
     assert sorted(p.name for p in out.iterdir()) == sorted(expected)
+
+
+def test_characterise_refuses_an_unknown_corner(tmp_path):
+    result = run("characterise", "--netlists", str(tmp_path), "--corner", "typ,nocorner", "--out", str(tmp_path / "lib"))
+    assert result.returncode != 0
+    assert result.stderr.startswith("kodyn: unknown corner nocorner")
+    assert not (tmp_path / "lib").exists()
+
+
+def test_characterise_needs_both_netlists(tmp_path):
+    (tmp_path / "kodyn_out_x2.spice").write_text("* only one\n")
+    result = run("characterise", "--netlists", str(tmp_path), "--out", str(tmp_path / "lib"))
+    assert result.returncode != 0
+    assert "no netlist" in result.stderr and "kodyn_cpgmux8_x2.spice" in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "lib").exists()
+
+
+def test_characterise_needs_a_worker(tmp_path):
+    result = run("characterise", "--netlists", str(tmp_path), "--jobs", "0", "--out", str(tmp_path / "lib"))
+    assert result.returncode != 0
+    assert result.stderr.strip() == "kodyn: --jobs must be at least 1"

@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from conftest import ROOT, LibertyError, liberty_value, run_deck
+from conftest import ROOT, LibertyError, liberty_attribute, liberty_constraint, liberty_value, run_deck
 
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -33,6 +33,10 @@ def test_table_reader_refuses_an_off_grid_point_and_a_missing_arc():
         liberty_value(text, "kodyn_out_x2", "Y", "B", "cell_rise", 0.06, 0.03)
     with pytest.raises(LibertyError):
         liberty_value("library (x) { cell (kodyn_out_x2) { pin (Y) {", "kodyn_out_x2", "Y", "A", "cell_rise", 0.06, 0.03)
+    with pytest.raises(LibertyError):
+        liberty_constraint(text, "kodyn_out_x2", "A", "hold_rising")
+    with pytest.raises(LibertyError):
+        liberty_attribute(text, "kodyn_out_x2", "A", "min_period")
 
 
 SLOW = ROOT / "lib" / "kodyn_slow_1p08V_125C.lib"
@@ -42,29 +46,18 @@ RISE_PATTERN = tuple(a | b for a, b in zip(FALL_PATTERN, FALL_PATTERN[1:]))
 RELAXED_NS = 1.5
 
 
-def constraint(text, pin, kind):
-    """The first entry of a fall_constraint table, in ns."""
-    from conftest import liberty_group
-    import re
-    body = liberty_group(liberty_group(text, "cell", BIT), "pin", pin)
-    match = re.search(rf"timing_type : {kind};\s+fall_constraint \(\w+\) \{{.*?values \( \\\s+\"([-0-9.e]+),", body, re.S)
-    if not match:
-        raise LibertyError(f"no {kind} on {pin}")
-    return float(match[1])
-
-
 def hold_run(tmp_path, name, offset_ns):
     return run_deck(tmp_path / name, CASES / "bit_hold.sp", {"NETLIST": netlist(BIT), "OFFSET": f"{offset_ns}n"})
 
 
 def test_d0_hold_is_met_and_tight(tmp_path):
-    hold = constraint(TYP.read_text(), "D0", "hold_rising")
+    hold = liberty_constraint(TYP.read_text(), BIT, "D0", "hold_rising")
     assert hold_run(tmp_path, "at", hold)["lowest"] >= 0.9 * 1.2
     assert hold_run(tmp_path, "short", 0.9 * hold)["lowest"] < 0.9 * 1.2
 
 
 def test_d0_setup_is_met_and_tight(tmp_path):
-    setup = constraint(TYP.read_text(), "D0", "setup_rising")
+    setup = liberty_constraint(TYP.read_text(), BIT, "D0", "setup_rising")
     assert setup < 0, "a falling F is captured after the edge, so setup is negative"
     nominal = hold_run(tmp_path, "early", -1.0)["clear_delay"]
     assert hold_run(tmp_path, "at", -setup)["clear_delay"] <= 1.05 * nominal
@@ -84,7 +77,6 @@ def clock_errors(tmp_path, name, high_ns, low_ns, load_ff, before_fall, before_r
 
 @pytest.mark.parametrize("attribute", ["min_pulse_width_high", "min_pulse_width_low", "min_period"])
 def test_clock_limit_holds_and_is_tight(tmp_path, attribute):
-    from conftest import liberty_attribute
     limit = liberty_attribute(SLOW.read_text(), BIT, "CLK", attribute)
     for name, scale, works in (("at", 1.0, True), ("short", 0.7, False)):
         value = limit * scale

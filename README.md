@@ -27,8 +27,9 @@ Liberty carries that window as hold and removal on every RS and D pin.
 
 Fixing hold on a rising-edge launch is not allowed. An input launched from the
 rising edge with enough delay to meet hold changes while CLK is high, after the
-pulse. If it rises, Y rises with it; if it falls, Y stays high until the next
-rising edge. Y then mixes two results while every timing check passes.
+pulse. A rising input then sets Y at once, and a falling one leaves Y high
+until the next rising edge, so Y mixes two results while every timing check
+passes.
 
 Y is valid from the clear that follows a rising CLK edge until the falling edge
 that launches the next inputs, plus the shortest input-to-Y delay. The flops
@@ -48,13 +49,14 @@ clock inverter.
 | kodyn_cpgmux8_x2 | one bit: kodyn_cpg, kodyn_dyn8 and kodyn_out_x2 with their joining wires | 16.8 x 3.78 | klayout.db, leaf cells placed |
 
 The peer bits, the drivers, the row ends and the 16-bit macro are listed in
-`signoff/kodyn.toml` and are not built yet. Each of them stands in
+`signoff/kodyn_cells.toml` and are not built yet. Each of them stands in
 `signoff/pending` with the release that brings it.
 
-All five cells are drawn with klayout.db by the builders in `kodyn/leaf/`, with
-every rule value read from c4m-pdk-ihpsg13g2's technology and the slice numbers
-from `kodyn/template.py`. Device sizes live in `kodyn/sizes.py`, and a test holds
-the hand-written CDL in `cells/` to them.
+All five cells are drawn with klayout.db, the leaf cells by the builders in
+`kodyn/leaf/` and the bit by `kodyn/bit.py`, with every rule value read from
+c4m-pdk-ihpsg13g2's technology and the slice numbers from `kodyn/template.py`.
+Device sizes live in `kodyn/sizes.py`, and a test holds the hand-written CDL in
+`cells/` to them.
 
 We tried c4m-flexcell 0.4.7 first, with `make flexcell-trial`. Its inv_x1 on
 c4m-pdk-ihpsg13g2's own 5.31 um canvas is clean in the kit's DRC. The same cell
@@ -104,7 +106,7 @@ are committed and compared with a fresh run by signoff.
 The rising arcs are combinational_rise rather than preset arcs, since OpenSTA
 does not search through preset and clear arcs by default and a rising Y would
 have no arrival time. Row selects are one-hot, so the bit's `legal` setting in
-`signoff/kodyn.toml` excludes two selects high, and each delay is that of the
+`signoff/kodyn_cells.toml` excludes two selects high, and each delay is that of the
 slowest stack.
 
 ## Set-up
@@ -129,6 +131,15 @@ and prints the minutes of each stage. It fails when a stage fails. While the
 pending list holds rows, signoff ends with SIGNOFF OPEN, which is not a
 sign-off.
 
+The cells, benches and `legal` settings are in `signoff/kodyn_cells.toml`, which
+`signoff/kodyn.toml` (typ and slow, in CI) and `signoff/kodyn_corners.toml`
+(fast, sf, fs and sf_hot, by hand) both include. The clock-stop bench runs at
+sf_hot by hand:
+
+```sh
+signoff sim signoff/kodyn_corners.toml clockstop --corner sf_hot --at hold_ps=300,400,500
+```
+
 ## Layout of the repository
 
 | path | content |
@@ -140,4 +151,4 @@ sign-off.
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest, with inputs we wrote in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | slice template, sizing note and the design review table |
-| tools/ | the stage runner of `make check` and the c4m-flexcell trial |
+| tools/ | the stage runner of `make check`, the sizing figures of the bit and the c4m-flexcell trial |
