@@ -251,7 +251,27 @@ Rounds two and three
 CI time
 -------
 
-DR1 asks for CI to end within 45 minutes on two cores. The run pinned to two CPUs
-is recorded here.
+DR1 asks for CI to end within 45 minutes on two cores. We ran ``.ci/run`` on a
+clean clone of release 1 step 2, with an empty HOME and pinned to two CPUs by
+``taskset -c 0,1``. It passed in 14.8 minutes.
 
-CI_TIME_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Minutes
+   * - build
+     - 0.1
+   * - extract
+     - 0.0
+   * - models, about 1,420 ngspice runs at typ and slow
+     - 7.8
+   * - signoff
+     - 5.5
+   * - pytest
+     - 0.5
+   * - whole run, with the Python set-up
+     - 14.8
+
+Characterisation is the largest stage. Its constraint searches take most of it,
+14 of the 16 pins only to confirm that they share D0's or RS0's tables.
