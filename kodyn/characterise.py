@@ -187,13 +187,13 @@ def _clock_job(simulator, stack, slew, load):
     return Job(name, body, 6.0 * NS, _probes("CLK", f"D{stack}", "Y"))
 
 
-def _clock_point(simulator, waves, slew, load):
+def _clock_point(simulator, waves, slew, load, quiet):
     vdd = simulator.corner.vdd
     half = ramp(slew) / 2
-    leakage_low = _leakage_current(waves, 3.0 * NS - half - QUIET)
-    clear = _edge(waves, vdd, "CLK", "rise", "fall", 0.3 * NS, (0.5 * NS - half, 3.0 * NS - half), load, leakage_low)
-    clock_fall = _energy(waves, vdd, 3.0 * NS - half, 4.5 * NS - half, leakage_low)
-    clock_rise = _energy(waves, vdd, 4.5 * NS - half, 6.0 * NS, leakage_low)
+    high, low = quiet["CLK&!RS0&!D0&!Y"], quiet["!CLK&!RS0&!D0&!Y"]
+    clear = _edge(waves, vdd, "CLK", "rise", "fall", 0.3 * NS, (0.5 * NS - half, 3.0 * NS - half), load, high)
+    clock_fall = _energy(waves, vdd, 3.0 * NS - half, 4.5 * NS - half, low)
+    clock_rise = _energy(waves, vdd, 4.5 * NS - half, 6.0 * NS, high)
     charge_fall = -_pin_charge(waves, "CLK", 3.0 * NS - half, 4.5 * NS - half)
     charge_rise = _pin_charge(waves, "CLK", 4.5 * NS - half, 6.0 * NS)
     if waves["v(y)"].maximum(3.0 * NS, 6.0 * NS) > 0.1 * vdd:
@@ -213,16 +213,15 @@ def _data_job(simulator, pin, slew, load):
     return Job(name, body, 7.5 * NS, _probes("CLK", pin, "Y"))
 
 
-def _data_point(simulator, waves, pin, slew, load):
+def _data_point(simulator, waves, pin, slew, load, quiet):
     vdd = simulator.corner.vdd
     half = ramp(slew) / 2
     if waves["v(y)"].at(3.5 * NS - half) > 0.1 * vdd:
         raise CharacteriseError(f"{BIT}: Y was not cleared before {pin} rose")
-    leakage_low = _leakage_current(waves, 3.5 * NS - half - QUIET)
-    leakage_high = _leakage_current(waves, 5.5 * NS - half - QUIET)
-    rise = _edge(waves, vdd, pin, "rise", "rise", 3.0 * NS, (3.5 * NS - half, 5.5 * NS - half), load, leakage_low)
-    pin_fall = _energy(waves, vdd, 5.5 * NS - half, 6.5 * NS - half, leakage_high)
-    pin_rise = _energy(waves, vdd, 6.5 * NS - half, 7.5 * NS, leakage_high)
+    held = quiet["!CLK&RS0&D0"]
+    rise = _edge(waves, vdd, pin, "rise", "rise", 3.0 * NS, (3.5 * NS - half, 5.5 * NS - half), load, held)
+    pin_fall = _energy(waves, vdd, 5.5 * NS - half, 6.5 * NS - half, held)
+    pin_rise = _energy(waves, vdd, 6.5 * NS - half, 7.5 * NS, held)
     if waves["v(y)"].minimum(5.5 * NS, 7.5 * NS) < 0.9 * vdd:
         raise CharacteriseError(f"{BIT}: Y fell while {pin} toggled under a low clock")
     charge_rise = _pin_charge(waves, pin, 3.5 * NS - half, 5.5 * NS - half)
@@ -253,34 +252,37 @@ def _edge_tables(grid):
             table(lambda m: m["edge"].energy / PF))
 
 
-def bit_arcs(simulator, log=print):
-    """Delay, slew and energy tables of the bit, with identical stacks shared where they match."""
+def bit_arcs(simulator, quiet, log=print):
+    """Delay, slew and energy tables of the bit, with identical stacks shared where they match.
+
+    quiet gives the leakage current of each held state, which the energies leave out.
+    """
     # CLOCK ARC ON THE SLOWEST STACK
     point = SHARE_POINT
     runs = simulator.run_all([_clock_job(simulator, k, *point) for k in range(STACKS)])
-    delays = [_clock_point(simulator, waves, *point)["edge"].delay for waves in runs]
+    delays = [_clock_point(simulator, waves, *point, quiet)["edge"].delay for waves in runs]
     slowest = slowest_stack(delays)
     log(f"clock arc: slowest stack {slowest}, {delays[slowest] / NS * 1000:.1f} ps at {point[1] / PF * 1000:g} fF")
     clock = _grid(simulator, lambda s, c: _clock_job(simulator, slowest, s, c),
-                  lambda waves, s, c: _clock_point(simulator, waves, s, c))
+                  lambda waves, s, c: _clock_point(simulator, waves, s, c, quiet))
 
     # DATA ARCS
     full = {pin: None for pin in ("D0", "RS0")}
     for pin in full:
         full[pin] = _grid(simulator, lambda s, c, pin=pin: _data_job(simulator, pin, s, c),
-                          lambda waves, s, c, pin=pin: _data_point(simulator, waves, pin, s, c))
+                          lambda waves, s, c, pin=pin: _data_point(simulator, waves, pin, s, c, quiet))
     others = [pin for pin in SELECTS + DATA if pin not in full]
     runs = simulator.run_all([_data_job(simulator, pin, *point) for pin in others])
     data = {}
     for pin, waves in zip(others, runs):
-        single = _data_point(simulator, waves, pin, *point)
+        single = _data_point(simulator, waves, pin, *point, quiet)
         reference = full["D0" if pin.startswith("D") else "RS0"][point]
         if close(single["edge"].delay, reference["edge"].delay) and close(single["edge"].transition, reference["edge"].transition):
             data[pin] = ("D0" if pin.startswith("D") else "RS0", single)
         else:
             log(f"{pin}: {single['edge'].delay / NS * 1000:.2f} ps against {reference['edge'].delay / NS * 1000:.2f} ps, own tables")
             full[pin] = _grid(simulator, lambda s, c, pin=pin: _data_job(simulator, pin, s, c),
-                              lambda waves, s, c, pin=pin: _data_point(simulator, waves, pin, s, c))
+                              lambda waves, s, c, pin=pin: _data_point(simulator, waves, pin, s, c, quiet))
     return clock, full, data
 
 
@@ -494,11 +496,11 @@ def _fight_job(simulator):
 
 
 def bit_leakage(simulator):
-    """Leakage of four states, and the clock's energy while the pulse fights an on stack."""
+    """Leakage of four states, their currents by state, and the clock's energy while the pulse fights an on stack."""
     vdd = simulator.corner.vdd
     jobs = [_leakage_job(simulator, index, levels, output) for index, (_, levels, output) in enumerate(LEAKAGE_STATES)]
     results = simulator.run_all(jobs + [_fight_job(simulator)])
-    leakage = []
+    leakage, quiet = [], {}
     for (when, levels, output), waves in zip(LEAKAGE_STATES, results):
         expected = output if output is not None else levels.get("RS0", 0) & levels.get("D0", 0)
         end = waves["v(y)"].time[-1]
@@ -506,23 +508,23 @@ def bit_leakage(simulator):
             raise CharacteriseError(f"{BIT}: Y left its state in the leakage run of {when}")
         power = sum(-trace.at(end) * vdd for name, trace in waves.items() if name.startswith("i("))
         leakage.append((when, power / 1e-12))
+        quiet[when] = power / vdd
     waves = results[-1]
     if waves["v(y)"].minimum() < (1 - HOLD_DIP) * vdd:
         raise CharacteriseError(f"{BIT}: Y dipped while the pulse fought an on stack")
     half = ramp(SLEWS[0]) / 2
-    high, low = _leakage_current(waves, 3.0 * NS - half - QUIET), _leakage_current(waves, 0.5 * NS - half - QUIET)
-    rise = _energy(waves, vdd, 0.5 * NS - half, 3.0 * NS - half, high)
-    fall = _energy(waves, vdd, 3.0 * NS - half, 5.0 * NS, low)
-    return leakage, {"rise_power": rise / PF, "fall_power": fall / PF}
+    rise = _energy(waves, vdd, 0.5 * NS - half, 3.0 * NS - half, quiet["CLK&RS0&D0"])
+    fall = _energy(waves, vdd, 3.0 * NS - half, 5.0 * NS, quiet["!CLK&RS0&D0"])
+    return leakage, quiet, {"rise_power": rise / PF, "fall_power": fall / PF}
 
 
 # BIT CELL
 
 def bit(simulator, limits, log=print):
     """The bit as a flip-flop whose preset and next state are F, with timed rising arcs from every input."""
-    clock, full, shared = bit_arcs(simulator, log)
+    leakage, quiet, fight = bit_leakage(simulator)
+    clock, full, shared = bit_arcs(simulator, quiet, log)
     constraints = bit_constraints(simulator, log)
-    leakage, fight = bit_leakage(simulator)
     first = SHARE_POINT
 
     # OUTPUT

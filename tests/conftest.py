@@ -87,10 +87,10 @@ def liberty_group(text, kind, name):
     return text[match.end():index - 1]
 
 
-def liberty_value(text, cell, pin, related, table, first, second):
+def liberty_value(text, cell, pin, related, table, first, second, group="timing"):
     """A table entry of the arc from related to pin, at index values first and second."""
     body = liberty_group(liberty_group(text, "cell", cell), "pin", pin)
-    for timing in re.findall(r"timing \(\) \{(.*?related_pin : \"(\w+)\".*?)\n      \}", body, re.S):
+    for timing in re.findall(rf"{group} \(\) \{{(.*?related_pin : \"(\w+)\".*?)\n      \}}", body, re.S):
         if timing[1] != related or f"{table} (" not in timing[0]:
             continue
         group = timing[0][timing[0].index(f"{table} ("):]
@@ -103,6 +103,10 @@ def liberty_value(text, cell, pin, related, table, first, second):
         except ValueError:
             raise LibertyError(f"{first}, {second} is not a grid point of {table}") from None
     raise LibertyError(f"no {table} from {related} to {pin} in {cell}")
+
+
+def liberty_power(text, cell, pin, related, table, first, second):
+    return liberty_value(text, cell, pin, related, table, first, second, group="internal_power")
 
 
 def liberty_constraint(text, cell, pin, kind):

@@ -87,3 +87,14 @@ def test_clock_limit_holds_and_is_tight(tmp_path, attribute):
         else:
             errors = clock_errors(tmp_path, name, value / 2, value / 2, 5, True, True)
         assert (errors == 0) == works, f"{attribute} at {value:.3f} ns: {errors} wrong samples"
+
+
+def test_bit_output_energies_against_a_second_deck(tmp_path):
+    measured = run_deck(tmp_path, CASES / "bit_energy.sp", {"NETLIST": netlist(BIT)})
+    text = TYP.read_text()
+    from conftest import liberty_power
+    clear = liberty_power(text, BIT, "Y", "CLK", "fall_power", 0.02, 0.1)
+    rise = liberty_power(text, BIT, "Y", "D0", "rise_power", 0.02, 0.1)
+    load_energy = 0.1e-12 * 1.2 ** 2
+    assert -measured["clear_charge"] * 1.2 / 1e-12 == pytest.approx(clear, rel=0.05)
+    assert (-measured["rise_charge"] * 1.2 - load_energy) / 1e-12 == pytest.approx(rise, rel=0.05)
