@@ -252,8 +252,8 @@ CI time
 -------
 
 DR1 asks for CI to end within 45 minutes on two cores. We ran ``.ci/run`` on a
-clean clone of release 1 step 2, with an empty HOME and pinned to two CPUs by
-``taskset -c 0,1``. It passed in 14.8 minutes.
+clean clone of commit f121dfb, with an empty HOME and pinned to two CPUs by
+``taskset -c 0,1``. It passed in 16.0 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -261,17 +261,17 @@ clean clone of release 1 step 2, with an empty HOME and pinned to two CPUs by
    * - Stage
      - Minutes
    * - build
-     - 0.1
+     - 0.0
    * - extract
      - 0.0
    * - models, about 1,420 ngspice runs at typ and slow
-     - 7.8
+     - 8.7
    * - signoff
-     - 5.5
+     - 5.9
    * - pytest
      - 0.5
    * - whole run, with the Python set-up
-     - 14.8
+     - 16.0
 
 Characterisation is the largest stage. Its constraint searches take most of it,
 14 of the 16 pins only to confirm that they share D0's or RS0's tables.
