@@ -2,10 +2,10 @@ import concurrent.futures
 import dataclasses
 import math
 
-from kodyn import liberty, template
+from kodyn import template
 from kodyn.liberty import Arc, Cell, Pin, Table
 from kodyn.ngspice import Job
-from kodyn.search import SearchError, bisect
+from kodyn.search import bisect
 from kodyn.stimulus import Source, constant, ramp
 from kodyn.waveform import MeasureError
 

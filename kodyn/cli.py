@@ -102,6 +102,8 @@ def leaf(args):
 def characterise(args):
     from kodyn import characterise as char
     from kodyn import liberty, ngspice, verilog
+    from kodyn.search import SearchError
+    from kodyn.waveform import MeasureError
 
     _check_kit()
     known = ngspice.corners()
@@ -147,7 +149,7 @@ def characterise(args):
                 (staging / f"{char.BIT}.v").write_text(verilog.flop(cells[1], path, point, constraint_point, char.STACKS))
                 written += [f"{char.INVERTER}.v", f"{char.BIT}.v"]
         _publish(staging, args.out, written)
-    except (ngspice.SimulationError, char.CharacteriseError, char.MeasureError, char.SearchError) as error:
+    except (ngspice.SimulationError, char.CharacteriseError, MeasureError, SearchError) as error:
         raise UsageError(str(error)) from error
     finally:
         shutil.rmtree(staging, ignore_errors=True)

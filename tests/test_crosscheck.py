@@ -1,5 +1,3 @@
-import pathlib
-
 import pytest
 
 from conftest import ROOT, LibertyError, liberty_attribute, liberty_constraint, liberty_value, run_deck

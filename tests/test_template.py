@@ -1,5 +1,4 @@
 import klayout.db as db
-import pytest
 
 from conftest import layer_region, um
 from kodyn import tech, template

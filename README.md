@@ -83,15 +83,17 @@ Liberty and Verilog views of kodyn_out_x2 and kodyn_cpgmux8_x2 come from our
 own ngspice runs on the netlists that `signoff extract` writes.
 
 ```sh
-make extract
-python -m kodyn characterise --netlists build/extracted --out build/lib
 make models
 ```
 
+It rebuilds the cells, extracts kodyn_out_x2 and kodyn_cpgmux8_x2 with
+`signoff extract`, and runs
+`python -m kodyn characterise --netlists build/extracted --out build/lib`.
+
 The characteriser runs one ngspice thread per simulation in a folder of its own
 under `build/char`, as many at once as there are cores (`--jobs`). Its table
-grids and search step counts are fixed numbers, so a run always takes the same
-simulations. `make models` copies the result to `lib/kodyn_typ_1p20V_25C.lib`,
+grids and search step counts are fixed numbers, so a run of the same layout takes the same
+simulations. `make models` then copies the result to `lib/kodyn_typ_1p20V_25C.lib`,
 `lib/kodyn_slow_1p08V_125C.lib` and the Verilog models in `cells/`, all of which
 are committed and compared with a fresh run by signoff.
 
