@@ -11,7 +11,7 @@ MACRO_SHAPE := --inputs 8 --bits 16
 # Simulations and test workers at once: the CPUs that this process may use.
 JOBS ?= $(shell nproc)
 
-.PHONY: setup leaf lef macro extract extract-macro macro-clear-check lib macro-lib models test signoff macro-signoff block block-route block-synth launch-check over-macro-route over-macro-check stock-flow block-timing check flexcell-trial clean
+.PHONY: setup leaf lef macro macro-layout extract extract-macro macro-clear-check lib macro-lib models test signoff macro-signoff block block-route block-synth launch-check over-macro-route over-macro-check stock-flow block-timing check flexcell-trial clean
 
 # PYTHON ENVIRONMENT
 # Made on first use when PYTHON is left at the project's own venv.
@@ -39,8 +39,12 @@ MACRO_VIEWS := $(addprefix $(MACRO_OUT)/$(MACRO),.gds .lef _tracks.tcl _pdn.tcl 
 $(MACRO_VIEWS) &: | $(SETUP)
 	$(PYTHON) -m kodyn macro $(MACRO_SHAPE) --out $(MACRO_OUT)
 
-extract: leaf
-	signoff extract signoff/kodyn.toml $(MODELS) $(MEASURE_CELLS)
+# The macro's layout alone, for the extraction that gives the wiring over a slice.
+macro-layout: $(SETUP)
+	$(PYTHON) -m kodyn macro $(MACRO_SHAPE) --layout-only --out $(MACRO_OUT)
+
+extract: leaf macro-layout
+	signoff extract signoff/kodyn.toml $(MODELS) $(MACRO) $(MEASURE_CELLS)
 
 # The macro as the macro command last drew it, for the cross-checks of its end bits.
 extract-macro:
@@ -59,6 +63,7 @@ macro-lib: $(SETUP)
 # Refresh the committed Liberty, Verilog and macro views from a characterisation run.
 models: lib macro-lib
 	cp $(LIB)/*.lib lib/
+	cp $(LIB)/slice/*.lib lib/slice/
 	cp $(addprefix $(LIB)/,$(addsuffix .v,$(MODELS))) cells/
 	cp $(MACRO_OUT)/$(MACRO).v $(MACRO_OUT)/$(MACRO).cdl cells/
 

@@ -706,9 +706,8 @@ The macro's Liberty as tools read it
 ------------------------------------
 
 The fourth review's decks on the extracted macros, and the sixth round's
-reading of OpenSTA's power code, gave the rows below. Those on the macro's
-tables, DR50 and DR56, are still open and listed with the fourth review's other
-rows.
+reading of OpenSTA's power code, gave the rows below. DR63 to DR65 came up
+while DR50 was repaired.
 
 .. list-table::
    :header-rows: 1
@@ -719,6 +718,30 @@ rows.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - DR50
+     - The macro's tables left out the wiring that the macro adds to DYN and
+       PN, and the bit's clear was taken at the first edge after the
+       operating point, 1.8% slower at typ and 2.0% at slow than in a running
+       clock.
+     - medium
+     - The clock arc is taken after one clock cycle wherever the two differ
+       by more than 1% at 20 ps and 100 fF. The bit in a slice carries the
+       macro's wiring on its own nets, the worst bit's, and the macro's
+       tables come from it. With the old Liberty, the end bits' D0 to Y rise
+       at 2 fF read 1.024 of the tables at typ and 1.020 at slow; with the
+       new one every delay and slew of both end bits lies within 1.1% at 2 fF
+       and 100 fF.
+     - ``tests/test_crosscheck.py``, the end bits of the extracted macro in a
+       running clock at 2 fF and 100 fF, typ and slow, within 2%.
+   * - DR56
+     - Characterising the bit again as it sits in the macro would take CI past
+       its budget.
+     - high
+     - Only the tables that the macro's wiring moves past 1% are characterised
+       again: the clock arc, D0 and RS0 and their constraints, 306 runs a
+       corner against 393 for the bit alone. The other pins' tables follow
+       the pins whose tables they share.
+     - the two-CPU run under CI time below
    * - DR51
      - The macro's CLK internal power was sixteen times the mean of the bit's
        two ``when`` states, so a chip's power analysis read it 0.65 to 2.11
@@ -765,6 +788,31 @@ rows.
        and the macro at four patterns. The README gives both ways and the
        independence.
      - ``tests/test_report_power.py``.
+   * - DR63
+     - OpenSTA gives the bits of a bus none of the internal power written at
+       the bus, so Y's toggles added nothing to the macro. The macro still
+       read within 9.5% of ngspice at four patterns, because the clock's
+       energy in each state is most of it, and the check passed.
+     - high
+     - Each pin of the Y bus carries its bit's energies, related to CLK, the
+       selects and its own D pins.
+     - ``tests/test_report_power.py``: Y's toggles add 15.62 uW to each bit
+       of the macro against 14.65 uW to the bit in a slice at 500 MHz, and
+       0.00 uW with the old Liberty, which fails.
+   * - DR64
+     - The cross-check's table reader took the first arc after a related_pin
+       of one word, so on the macro it read D0 to Y rise from the selects'
+       merged tables.
+     - medium
+     - The reader reads a related_pin that names several pins whole.
+     - ``tests/test_crosscheck.py``, the reader against the macro's D0 arc.
+   * - DR65
+     - The macro's rise energies took the bit's energy at the load plus the
+       macro's Y wiring, less the charge of the whole, so the charge of the
+       2.6 fF of Y wiring, 3.7 fJ a rise, was in no figure.
+     - low
+     - It is added back to every rise_power table of the macro.
+     - ``tests/test_macro_models.py``, one entry by hand.
 
 The fourth review's other rows
 ------------------------------
@@ -836,20 +884,6 @@ These rows belong to steps that follow, and none is covered yet.
      - The pull-low and noise rows run at every corner and with mismatch,
        and the keeper is set between the two with both figures stated.
      - release 3 step 4, make corners
-   * - DR50
-     - The macro's tables leave out the wiring that the macro adds to DYN and
-       PN, and the bit's clear is taken at the first edge.
-     - medium
-     - Arcs in steady running, and the macro's tables from the bit as it sits
-       in the macro.
-     - the macro's Liberty repair step, ``tests/test_crosscheck.py`` at the
-       smallest load
-   * - DR56
-     - Characterising the bit again as it sits in the macro would take CI past
-       its budget.
-     - high
-     - Only the tables that the macro's wiring moves are characterised again.
-     - the macro's Liberty repair step, the two-CPU run of that step
 
 
 CI time

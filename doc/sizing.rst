@@ -109,9 +109,9 @@ characterise``. Shares are of VDD.
      - 0.9990
      - 0.9891
      - signoff spec
-   * - clear delay, CLK to Y falling, 20 ps ramp, 100 fF
-     - 324 ps
-     - 522 ps
+   * - clear delay, CLK to Y falling, 20 ps ramp, 100 fF, in a running clock
+     - 318 ps
+     - 512 ps
      - Liberty
    * - cpg_pulse_width, FB held high, 20 ps and 300 ps ramps
      - 314, 344 ps

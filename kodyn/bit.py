@@ -5,6 +5,7 @@ from kodyn.leaf import cpg, dyn8, ifb8, out, sfld8
 NAME = "kodyn_cpgmux8_x2"
 SELECTS = [f"RS{i}" for i in range(8)]
 DATA = [f"D{i}" for i in range(8)]
+PINS = ("CLK", *SELECTS, *DATA, "Y", "VDD", "VSS")
 LEAVES = {"kodyn_cpg": cpg.build, "kodyn_dyn8": dyn8.build, "kodyn_sfld8": sfld8.build,
           "kodyn_ifb8": ifb8.build, "kodyn_out_x2": out.build}
 

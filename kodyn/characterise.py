@@ -47,6 +47,8 @@ DATA = tuple(f"D{k}" for k in range(STACKS))
 BIT_PORTS = ("CLK",) + SELECTS + DATA + ("Y", "VDD", "VSS")
 INVERTER_PORTS = ("A", "Y", "VDD", "VSS")
 QUIET = 0.02 * NS
+# The lead cycle of a steady clock arc: high 1 ns, then low 1 ns before the measured edge.
+STEADY_LEAD = 2.0 * NS
 
 
 class CharacteriseError(RuntimeError):
@@ -175,57 +177,88 @@ def inverter(simulator):
 
 
 # BIT ARCS
+# A steady job runs one clock cycle with Y held high ahead of the first-edge
+# job, so that the measured edge follows a falling clock as in a running clock.
+# The tail that measures the pins' own energies runs only at the share point.
 
-def _clock_job(simulator, stack, slew, load):
-    """Y set by stack k, cleared by a rising clock, then the clock toggles with Y low."""
+def _lead_clock(vdd, slew, steady):
+    clock = Source("CLK", vdd)
+    if steady:
+        clock.edge(0.5 * NS, slew).edge(1.5 * NS, slew)
+    return clock, STEADY_LEAD if steady else 0.0
+
+
+def _check_lead(waves, vdd, steady):
+    if steady and waves["v(y)"].minimum(0.0, STEADY_LEAD) < (1 - HOLD_DIP) * vdd:
+        raise CharacteriseError(f"{BIT}: Y dipped in the lead cycle of a steady job")
+
+
+def _clock_job(simulator, stack, slew, load, steady=False, tail=True):
+    """Y set by stack k, cleared by a rising clock, then, with the tail, the clock toggles with Y low."""
     vdd = simulator.corner.vdd
-    data = Source(f"D{stack}", vdd, 1).edge(0.2 * NS, SLEWS[0])
-    clock = Source("CLK", vdd).edge(0.5 * NS, slew).edge(3.0 * NS, slew).edge(4.5 * NS, slew)
+    clock, lead = _lead_clock(vdd, slew, steady)
+    data = Source(f"D{stack}", vdd, 1).edge(lead + 0.2 * NS, SLEWS[0])
+    clock.edge(lead + 0.5 * NS, slew)
+    if tail:
+        clock.edge(lead + 3.0 * NS, slew).edge(lead + 4.5 * NS, slew)
     levels = _bit_levels(**{f"RS{stack}": 1})
     body = _deck(BIT, BIT_PORTS, vdd, [data, clock], load, levels)
-    name = f"{BIT}/clock/k{stack}_s{slew / NS * 1000:g}_c{load / PF * 1000:g}"
-    return Job(name, body, 6.0 * NS, _probes("CLK", f"D{stack}", "Y"))
+    name = f"{BIT}/{'steady' if steady else 'clock'}/k{stack}_s{slew / NS * 1000:g}_c{load / PF * 1000:g}"
+    return Job(name, body, lead + (6.0 if tail else 3.0) * NS, _probes("CLK", f"D{stack}", "Y"))
 
 
-def _clock_point(simulator, waves, slew, load, quiet):
+def _clock_point(simulator, waves, slew, load, quiet, steady=False, tail=True):
     vdd = simulator.corner.vdd
+    lead = STEADY_LEAD if steady else 0.0
     half = ramp(slew) / 2
     high, low = quiet["CLK&!RS0&!D0&!Y"], quiet["!CLK&!RS0&!D0&!Y"]
-    clear = _edge(waves, vdd, "CLK", "rise", "fall", 0.3 * NS, (0.5 * NS - half, 3.0 * NS - half), load, high)
-    clock_fall = _energy(waves, vdd, 3.0 * NS - half, 4.5 * NS - half, low)
-    clock_rise = _energy(waves, vdd, 4.5 * NS - half, 6.0 * NS, high)
-    charge_fall = -_pin_charge(waves, "CLK", 3.0 * NS - half, 4.5 * NS - half)
-    charge_rise = _pin_charge(waves, "CLK", 4.5 * NS - half, 6.0 * NS)
-    if waves["v(y)"].maximum(3.0 * NS, 6.0 * NS) > 0.1 * vdd:
+    _check_lead(waves, vdd, steady)
+    clear = _edge(waves, vdd, "CLK", "rise", "fall", lead + 0.3 * NS,
+                  (lead + 0.5 * NS - half, lead + 3.0 * NS - half), load, high)
+    if not tail:
+        return {"edge": clear}
+    clock_fall = _energy(waves, vdd, lead + 3.0 * NS - half, lead + 4.5 * NS - half, low)
+    clock_rise = _energy(waves, vdd, lead + 4.5 * NS - half, lead + 6.0 * NS, high)
+    charge_fall = -_pin_charge(waves, "CLK", lead + 3.0 * NS - half, lead + 4.5 * NS - half)
+    charge_rise = _pin_charge(waves, "CLK", lead + 4.5 * NS - half, lead + 6.0 * NS)
+    if waves["v(y)"].maximum(lead + 3.0 * NS, lead + 6.0 * NS) > 0.1 * vdd:
         raise CharacteriseError(f"{BIT}: Y rose while the clock toggled with every stack off")
     return {"edge": clear, "clock_fall": clock_fall, "clock_rise": clock_rise,
             "cap_rise": charge_rise / vdd, "cap_fall": charge_fall / vdd}
 
 
-def _data_job(simulator, pin, slew, load):
-    """Y cleared, then pin rises with its partner high, falls with Y held, and rises again."""
+def _data_job(simulator, pin, slew, load, steady=False, tail=True):
+    """Y cleared, then pin rises with its partner high and, with the tail, falls with Y held and rises again."""
     vdd = simulator.corner.vdd
-    source = Source(pin, vdd, 1).edge(0.2 * NS, SLEWS[0]).edge(3.5 * NS, slew).edge(5.5 * NS, slew).edge(6.5 * NS, slew)
-    clock = Source("CLK", vdd).edge(0.5 * NS, SLEWS[0]).edge(3.0 * NS, SLEWS[0])
+    clock, lead = _lead_clock(vdd, SLEWS[0], steady)
+    clock.edge(lead + 0.5 * NS, SLEWS[0]).edge(lead + 3.0 * NS, SLEWS[0])
+    source = Source(pin, vdd, 1).edge(lead + 0.2 * NS, SLEWS[0]).edge(lead + 3.5 * NS, slew)
+    if tail:
+        source.edge(lead + 5.5 * NS, slew).edge(lead + 6.5 * NS, slew)
     levels = _bit_levels(**{partner(pin): 1})
     body = _deck(BIT, BIT_PORTS, vdd, [source, clock], load, levels)
-    name = f"{BIT}/data/{pin}_s{slew / NS * 1000:g}_c{load / PF * 1000:g}"
-    return Job(name, body, 7.5 * NS, _probes("CLK", pin, "Y"))
+    name = f"{BIT}/{'steady_data' if steady else 'data'}/{pin}_s{slew / NS * 1000:g}_c{load / PF * 1000:g}"
+    return Job(name, body, lead + (7.5 if tail else 5.5) * NS, _probes("CLK", pin, "Y"))
 
 
-def _data_point(simulator, waves, pin, slew, load, quiet):
+def _data_point(simulator, waves, pin, slew, load, quiet, steady=False, tail=True):
     vdd = simulator.corner.vdd
+    lead = STEADY_LEAD if steady else 0.0
     half = ramp(slew) / 2
-    if waves["v(y)"].at(3.5 * NS - half) > 0.1 * vdd:
+    _check_lead(waves, vdd, steady)
+    if waves["v(y)"].at(lead + 3.5 * NS - half) > 0.1 * vdd:
         raise CharacteriseError(f"{BIT}: Y was not cleared before {pin} rose")
     held = quiet["!CLK&RS0&D0"]
-    rise = _edge(waves, vdd, pin, "rise", "rise", 3.0 * NS, (3.5 * NS - half, 5.5 * NS - half), load, held)
-    pin_fall = _energy(waves, vdd, 5.5 * NS - half, 6.5 * NS - half, held)
-    pin_rise = _energy(waves, vdd, 6.5 * NS - half, 7.5 * NS, held)
-    if waves["v(y)"].minimum(5.5 * NS, 7.5 * NS) < 0.9 * vdd:
+    rise = _edge(waves, vdd, pin, "rise", "rise", lead + 3.0 * NS,
+                 (lead + 3.5 * NS - half, lead + 5.5 * NS - half), load, held)
+    if not tail:
+        return {"edge": rise}
+    pin_fall = _energy(waves, vdd, lead + 5.5 * NS - half, lead + 6.5 * NS - half, held)
+    pin_rise = _energy(waves, vdd, lead + 6.5 * NS - half, lead + 7.5 * NS, held)
+    if waves["v(y)"].minimum(lead + 5.5 * NS, lead + 7.5 * NS) < 0.9 * vdd:
         raise CharacteriseError(f"{BIT}: Y fell while {pin} toggled under a low clock")
-    charge_rise = _pin_charge(waves, pin, 3.5 * NS - half, 5.5 * NS - half)
-    charge_fall = -_pin_charge(waves, pin, 5.5 * NS - half, 6.5 * NS - half)
+    charge_rise = _pin_charge(waves, pin, lead + 3.5 * NS - half, lead + 5.5 * NS - half)
+    charge_fall = -_pin_charge(waves, pin, lead + 5.5 * NS - half, lead + 6.5 * NS - half)
     return {"edge": rise, "pin_fall": pin_fall, "pin_rise": pin_rise,
             "cap_rise": charge_rise / vdd, "cap_fall": charge_fall / vdd}
 
@@ -237,12 +270,18 @@ def slowest_stack(delays):
 
 def _grid(simulator, make_job, measure):
     points = [(slew, load) for slew in SLEWS for load in LOADS]
-    runs = simulator.run_all([make_job(slew, load) for slew, load in points])
-    return {point: measure(waves, *point) for point, waves in zip(points, runs)}
+    runs = simulator.run_all([make_job(*point, point == SHARE_POINT) for point in points])
+    return {point: measure(waves, *point, point == SHARE_POINT) for point, waves in zip(points, runs)}
 
 
 def close(first, second, tolerance=SHARE_TOLERANCE):
     return abs(first - second) <= tolerance * max(abs(first), abs(second))
+
+
+def same_edge(first, second, energy=False):
+    """Whether two edges agree within the sharing tolerance in delay and transition, and in energy if asked."""
+    agree = close(first.delay, second.delay) and close(first.transition, second.transition)
+    return agree and (not energy or close(first.energy, second.energy))
 
 
 def _edge_tables(grid):
@@ -250,6 +289,47 @@ def _edge_tables(grid):
         return Table(_ns(SLEWS), _pf(LOADS), [[pick(grid[(s, c)]) for c in LOADS] for s in SLEWS])
     return (table(lambda m: m["edge"].delay / NS), table(lambda m: m["edge"].transition / NS),
             table(lambda m: m["edge"].energy / PF))
+
+
+@dataclasses.dataclass
+class BitArcs:
+    """Grids of the clock arc and of the data pins with their own tables, and the pins that share them.
+
+    steady names the pins, CLK among them, whose arcs are taken in steady running.
+    """
+    slowest: int
+    steady: set
+    clock: dict
+    full: dict
+    shared: dict
+
+
+def _clock_grid(simulator, stack, steady, quiet):
+    return _grid(simulator, lambda s, c, tail: _clock_job(simulator, stack, s, c, steady, tail),
+                 lambda waves, s, c, tail: _clock_point(simulator, waves, s, c, quiet, steady, tail))
+
+
+def _data_grid(simulator, pin, steady, quiet):
+    return _grid(simulator, lambda s, c, tail: _data_job(simulator, pin, s, c, steady, tail),
+                 lambda waves, s, c, tail: _data_point(simulator, waves, pin, s, c, quiet, steady, tail))
+
+
+def _steady_pins(simulator, slowest, quiet, log):
+    """CLK and the data pins with their own tables, where the first edge differs from steady running."""
+    point = SHARE_POINT
+    pins = ("CLK", "D0", "RS0")
+    jobs = [_clock_job(simulator, slowest, *point, steady) for steady in (False, True)]
+    jobs += [_data_job(simulator, pin, *point, steady) for pin in pins[1:] for steady in (False, True)]
+    runs = simulator.run_all(jobs)
+    steady = set()
+    for index, pin in enumerate(pins):
+        measure = (lambda w, s: _clock_point(simulator, w, *point, quiet, s)) if pin == "CLK" else \
+            (lambda w, s, pin=pin: _data_point(simulator, w, pin, *point, quiet, s))
+        first, running = (measure(runs[2 * index + k], bool(k))["edge"] for k in (0, 1))
+        if not same_edge(first, running):
+            steady.add(pin)
+            log(f"{pin}: first edge {first.delay / NS * 1000:.2f} ps, steady {running.delay / NS * 1000:.2f} ps, steady tables")
+    return steady
 
 
 def bit_arcs(simulator, quiet, log=print):
@@ -263,27 +343,55 @@ def bit_arcs(simulator, quiet, log=print):
     delays = [_clock_point(simulator, waves, *point, quiet)["edge"].delay for waves in runs]
     slowest = slowest_stack(delays)
     log(f"clock arc: slowest stack {slowest}, {delays[slowest] / NS * 1000:.1f} ps at {point[1] / PF * 1000:g} fF")
-    clock = _grid(simulator, lambda s, c: _clock_job(simulator, slowest, s, c),
-                  lambda waves, s, c: _clock_point(simulator, waves, s, c, quiet))
+    steady = _steady_pins(simulator, slowest, quiet, log)
+    clock = _clock_grid(simulator, slowest, "CLK" in steady, quiet)
 
     # DATA ARCS
-    full = {pin: None for pin in ("D0", "RS0")}
-    for pin in full:
-        full[pin] = _grid(simulator, lambda s, c, pin=pin: _data_job(simulator, pin, s, c),
-                          lambda waves, s, c, pin=pin: _data_point(simulator, waves, pin, s, c, quiet))
+    full = {pin: _data_grid(simulator, pin, pin in steady, quiet) for pin in ("D0", "RS0")}
     others = [pin for pin in SELECTS + DATA if pin not in full]
-    runs = simulator.run_all([_data_job(simulator, pin, *point) for pin in others])
+    reference = {pin: "D0" if pin.startswith("D") else "RS0" for pin in others}
+    runs = simulator.run_all([_data_job(simulator, pin, *point, reference[pin] in steady) for pin in others])
     data = {}
     for pin, waves in zip(others, runs):
-        single = _data_point(simulator, waves, pin, *point, quiet)
-        reference = full["D0" if pin.startswith("D") else "RS0"][point]
-        if close(single["edge"].delay, reference["edge"].delay) and close(single["edge"].transition, reference["edge"].transition):
-            data[pin] = ("D0" if pin.startswith("D") else "RS0", single)
+        single = _data_point(simulator, waves, pin, *point, quiet, reference[pin] in steady)
+        if same_edge(single["edge"], full[reference[pin]][point]["edge"]):
+            data[pin] = (reference[pin], single)
         else:
-            log(f"{pin}: {single['edge'].delay / NS * 1000:.2f} ps against {reference['edge'].delay / NS * 1000:.2f} ps, own tables")
-            full[pin] = _grid(simulator, lambda s, c, pin=pin: _data_job(simulator, pin, s, c),
-                              lambda waves, s, c, pin=pin: _data_point(simulator, waves, pin, s, c, quiet))
-    return clock, full, data
+            log(f"{pin}: {single['edge'].delay / NS * 1000:.2f} ps against "
+                f"{full[reference[pin]][point]['edge'].delay / NS * 1000:.2f} ps, own tables")
+            if reference[pin] in steady:
+                steady.add(pin)
+            full[pin] = _data_grid(simulator, pin, pin in steady, quiet)
+    return BitArcs(slowest, steady, clock, full, data)
+
+
+def slice_arcs(simulator, quiet, bare, log=print):
+    """The bit's arcs with the wiring of a slice on its own nets, characterised again only where it moves a table.
+
+    bare holds the arcs of the bit alone; each table is compared at the share
+    point in delay, transition and energy, in the same running as the bare bit's.
+    """
+    point = SHARE_POINT
+    pins = ["CLK"] + list(bare.full)
+    jobs = [_clock_job(simulator, bare.slowest, *point, "CLK" in bare.steady)]
+    jobs += [_data_job(simulator, pin, *point, pin in bare.steady) for pin in pins[1:]]
+    runs = simulator.run_all(jobs)
+    clock, full = bare.clock, dict(bare.full)
+    for pin, waves in zip(pins, runs):
+        steady = pin in bare.steady
+        if pin == "CLK":
+            single, reference = _clock_point(simulator, waves, *point, quiet, steady), bare.clock[point]
+        else:
+            single, reference = _data_point(simulator, waves, pin, *point, quiet, steady), bare.full[pin][point]
+        if same_edge(single["edge"], reference["edge"], energy=True):
+            continue
+        log(f"{pin} in the slice: {single['edge'].delay / NS * 1000:.2f} ps against "
+            f"{reference['edge'].delay / NS * 1000:.2f} ps alone, own tables")
+        if pin == "CLK":
+            clock = _clock_grid(simulator, bare.slowest, steady, quiet)
+        else:
+            full[pin] = _data_grid(simulator, pin, steady, quiet)
+    return BitArcs(bare.slowest, set(bare.steady), clock, full, dict(bare.shared))
 
 
 # CONSTRAINTS
@@ -356,42 +464,63 @@ def _shares(simulator, pin, clock_slew, data_slew, kind, value):
     return confirm(works, *final_bracket(value, kind), SHARE_TOLERANCE * abs(value))
 
 
-def bit_constraints(simulator, log=print):
-    """Setup and hold of a falling F on every pin; recovery and removal are the same events."""
+def bit_constraints(simulator, log=print, bare=None):
+    """Setup and hold of a falling F on every pin; recovery and removal are the same events.
+
+    With bare, the constraint tables of the bit alone, each pin with tables of
+    its own only confirms at the first point that its boundary lies within the
+    tolerance of the bare bit's, and is searched again where it does not.
+    """
     points = [(c, d) for c in CONSTRAINT_SLEWS for d in CONSTRAINT_SLEWS]
     first = points[0]
-    tasks = [(pin, point, kind) for pin in ("D0", "RS0") for point in points for kind in ("setup", "hold")]
-    values = _parallel(simulator, tasks)
-    tables = {}
-    for pin in ("D0", "RS0"):
-        tables[pin] = {kind: _constraint_table([[values[(pin, (c, d), kind)] for d in CONSTRAINT_SLEWS]
-                                                for c in CONSTRAINT_SLEWS]) for kind in ("setup", "hold")}
+    kinds = ("setup", "hold")
+    if bare is None:
+        values = _parallel(simulator, [(pin, point, kind) for pin in ("D0", "RS0") for point in points for kind in kinds])
+        tables = {pin: _tables_of(values, pin, points) for pin in ("D0", "RS0")}
+    else:
+        reference = {pin: "D0" if pin.startswith("D") else "RS0" for pin in SELECTS + DATA}
+        own = [pin for pin in SELECTS + DATA if pin in ("D0", "RS0") or bare[pin] is not bare[reference[pin]]]
+        shares = _confirm_all(simulator, [(pin, kind, bare[pin][kind].values[0][0] * NS) for pin in own for kind in kinds])
+        tables = {}
+        for pin in own:
+            if all(shares[(pin, kind)] for kind in kinds):
+                tables[pin] = bare[pin]
+            else:
+                log(f"{pin} in the slice: constraints differ from the bit alone, own tables")
+                values = _parallel(simulator, [(pin, point, kind) for point in points for kind in kinds])
+                tables[pin] = _tables_of(values, pin, points)
+        return {pin: tables[pin] if pin in tables else tables[reference[pin]] for pin in SELECTS + DATA}
 
     # The other pins only confirm, at the first point, that their boundary
     # lies within the tolerance of D0's or RS0's last search bracket.
     others = [pin for pin in SELECTS + DATA if pin not in ("D0", "RS0")]
-    checks = [(pin, kind) for pin in others for kind in ("setup", "hold")]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=simulator.jobs) as pool:
-        futures = {(pin, kind): pool.submit(_shares, simulator, pin, *first, kind,
-                                            values[("D0" if pin.startswith("D") else "RS0", first, kind)])
-                   for pin, kind in checks}
-        shares = {check: future.result() for check, future in futures.items()}
+    shares = _confirm_all(simulator, [(pin, kind, values[("D0" if pin.startswith("D") else "RS0", first, kind)])
+                                      for pin in others for kind in kinds])
     extra = []
     for pin in others:
         reference = "D0" if pin.startswith("D") else "RS0"
-        matched = all(shares[(pin, kind)] for kind in ("setup", "hold"))
-        if matched:
+        if all(shares[(pin, kind)] for kind in kinds):
             tables[pin] = tables[reference]
         else:
             log(f"{pin}: constraints differ from {reference} at the first point, own tables")
             extra.append(pin)
     if extra:
-        tasks = [(pin, point, kind) for pin in extra for point in points for kind in ("setup", "hold")]
-        values.update(_parallel(simulator, tasks))
+        values.update(_parallel(simulator, [(pin, point, kind) for pin in extra for point in points for kind in kinds]))
         for pin in extra:
-            tables[pin] = {kind: _constraint_table([[values[(pin, (c, d), kind)] for d in CONSTRAINT_SLEWS]
-                                                    for c in CONSTRAINT_SLEWS]) for kind in ("setup", "hold")}
+            tables[pin] = _tables_of(values, pin, points)
     return tables
+
+
+def _confirm_all(simulator, checks):
+    first = (CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[0])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=simulator.jobs) as pool:
+        futures = {(pin, kind): pool.submit(_shares, simulator, pin, *first, kind, value) for pin, kind, value in checks}
+        return {check: future.result() for check, future in futures.items()}
+
+
+def _tables_of(values, pin, points):
+    return {kind: _constraint_table([[values[(pin, (c, d), kind)] for d in CONSTRAINT_SLEWS] for c in CONSTRAINT_SLEWS])
+            for kind in ("setup", "hold")}
 
 
 def _parallel(simulator, tasks):
@@ -550,11 +679,35 @@ def bit_leakage(simulator):
 
 # BIT CELL
 
-def bit(simulator, limits, log=print):
-    """The bit as a flip-flop whose preset and next state are F, with timed rising arcs from every input."""
+@dataclasses.dataclass
+class BitMeasures:
+    leakage: list
+    fight: dict
+    arcs: BitArcs
+    constraints: dict
+
+
+def bit(simulator, limits, log=print, bare=None):
+    """The bit as a flip-flop whose preset and next state are F, with timed rising arcs from every input.
+
+    With bare, the measures of the bit alone, the netlist is the bit as it
+    sits in a slice, and only what its added wiring moves is characterised again.
+    Returns the cell and its measures.
+    """
     leakage, quiet, fight = bit_leakage(simulator)
-    clock, full, shared = bit_arcs(simulator, quiet, log)
-    constraints = bit_constraints(simulator, log)
+    if bare is None:
+        arcs = bit_arcs(simulator, quiet, log)
+        constraints = bit_constraints(simulator, log)
+    else:
+        arcs = slice_arcs(simulator, quiet, bare.arcs, log)
+        constraints = bit_constraints(simulator, log, bare.constraints)
+    measures = BitMeasures(leakage, fight, arcs, constraints)
+    return _bit_cell(measures, limits), measures
+
+
+def _bit_cell(measures, limits):
+    leakage, fight, constraints = measures.leakage, measures.fight, measures.constraints
+    clock, full, shared = measures.arcs.clock, measures.arcs.full, measures.arcs.shared
     first = SHARE_POINT
 
     # OUTPUT

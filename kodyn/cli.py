@@ -38,14 +38,19 @@ def _parser():
     characterise.add_argument("--out", required=True, help="output folder")
     characterise.add_argument("--runs", default="build/char", help="folder for one run folder a simulation")
     characterise.add_argument("--jobs", type=int, default=CPUS, help="simulations at once (default: the CPUs this process may use)")
+    characterise.add_argument("--macro", default="kodyn_mux8x16",
+                              help="extracted macro whose slices give the wiring over the bit's own nets (default: kodyn_mux8x16)")
     macro = commands.add_parser("macro", help="write the slice stack and every view of it: GDS, LEF, CDL, Verilog, "
                                  "Liberty for each corner of the bit, and the flow's track and power grid files")
     macro.add_argument("--inputs", type=int, default=8, help="data inputs of a bit")
     macro.add_argument("--bits", type=int, default=16, help="bits, one slice each")
     macro.add_argument("--out", required=True, help="output folder")
-    macro.add_argument("--bit-lib", default=str(ROOT / "lib"), help="folder of the bit's Liberty files (default: lib/)")
+    macro.add_argument("--bit-lib", default=str(ROOT / "lib"),
+                       help="folder of the bit's Liberty files, with the bit in a slice in its slice folder (default: lib/)")
     macro.add_argument("--lib-out", help="folder for the Liberty files (default: --out)")
     macro.add_argument("--drive", type=int, default=2, help="drive of the bit's output inverter (default: 2)")
+    macro.add_argument("--layout-only", action="store_true",
+                       help="write GDS, LEF, CDL and the flow's files only, with no extraction and no models")
     measure = commands.add_parser("measure", help="power, delay and noise immunity of the bit against its peers and the kit's mux")
     measure.add_argument("--variant", required=True, help="cpg, sfld, ifb or kit, comma separated")
     measure.add_argument("--freq", required=True, help="clock frequencies in Hz, comma separated")
@@ -109,6 +114,7 @@ def _publish(staging, out, names):
     try:
         out.mkdir(parents=True, exist_ok=True)
         for name in names:
+            (out / name).parent.mkdir(parents=True, exist_ok=True)
             os.replace(staging / name, out / name)
     except OSError as error:
         raise UsageError(f"cannot write {out}: {error.strerror}") from error
@@ -157,7 +163,7 @@ def characterise(args):
     from kodyn import domino
 
     folder = pathlib.Path(args.netlists)
-    netlists = {cell: folder / f"{cell}.spice" for cell in (char.INVERTER, char.BIT) + domino.PEERS}
+    netlists = {cell: folder / f"{cell}.spice" for cell in (char.INVERTER, char.BIT) + domino.PEERS + (args.macro,)}
     missing = [str(path) for path in netlists.values() if not path.is_file()]
     if missing:
         raise UsageError(f"no netlist {', '.join(missing)}")
@@ -167,27 +173,37 @@ def characterise(args):
         print(f"characterise: {text}", file=sys.stderr, flush=True)
 
     try:
+        slice_netlist = _slice_netlist(netlists[args.macro], netlists[char.BIT], pathlib.Path(args.runs), log)
+
         # The clock limits come from a search at the slowest corner and stand in every library.
         slowest = "slow" if "slow" in known else names[-1]
         simulator = ngspice.Simulator(known[slowest], [netlists[char.BIT]], pathlib.Path(args.runs) / slowest / "clock", args.jobs)
         limits = char.clock_limits(simulator)
         log(f"clock limits at {slowest}: " + ", ".join(f"{key} {value * 1e12:.0f} ps" for key, value in limits.items()))
         written = []
+        (staging / "slice").mkdir()
         for name in names:
             corner = known[name]
             runs = pathlib.Path(args.runs) / name
             cells = [char.inverter(ngspice.Simulator(corner, [netlists[char.INVERTER]], runs, args.jobs))]
             log(f"{char.INVERTER} at {name} done")
             simulator = ngspice.Simulator(corner, [netlists[char.BIT]], runs, args.jobs)
-            cells.append(char.bit(simulator, limits, log))
+            bit_cell, bare = char.bit(simulator, limits, log)
+            cells.append(bit_cell)
             log(f"{char.BIT} at {name} done, {simulator.count} runs")
+            simulator = ngspice.Simulator(corner, [slice_netlist], runs / "slice", args.jobs)
+            slice_cell, _ = char.bit(simulator, limits, log, bare)
+            log(f"{char.BIT} in a slice at {name} done, {simulator.count} runs")
             for peer in domino.PEERS:
                 simulator = ngspice.Simulator(corner, [netlists[peer]], runs, args.jobs)
                 cells.append(domino.cell(simulator, peer, log))
                 log(f"{peer} at {name} done, {simulator.count} runs")
             path = f"{corner.library}.lib"
             (staging / path).write_text(liberty.library(corner, cells, GENERATOR))
-            written.append(path)
+            slice_path = f"slice/{slice_library(corner)}.lib"
+            (staging / slice_path).write_text(liberty.library(corner, [slice_cell], f"{GENERATOR} with the wiring of "
+                                                              f"{args.macro}", slice_library(corner)))
+            written += [path, slice_path]
             if name == names[0]:
                 point, constraint_point = char.SHARE_POINT, (char.CONSTRAINT_SLEWS[0], char.CONSTRAINT_SLEWS[0])
                 point = (point[0] / char.NS, point[1] / char.PF)
@@ -207,12 +223,37 @@ def characterise(args):
         print(pathlib.Path(args.out) / name)
 
 
+def slice_library(corner):
+    """Name of the library of the bit as it sits in a slice, kodyn_slice_typ_1p20V_25C."""
+    return corner.library.replace("kodyn_", "kodyn_slice_", 1)
+
+
+def _slice_netlist(macro_path, bit_path, runs, log):
+    """The bit's netlist with the wiring that the macro adds to each of its own nets, the worst bit's."""
+    from kodyn import bit, macro_models
+
+    try:
+        macro_caps = macro_models.net_capacitance(macro_path)
+        bit_caps = macro_models.net_capacitance(bit_path)
+        bits = macro_models.slice_count(macro_caps)
+        added = macro_models.internal_wiring(macro_caps, bit_caps, bit.PINS, bits)
+        text = macro_models.in_macro_netlist(bit_path.read_text(), bit.NAME, added)
+    except (macro_models.ModelError, OSError) as error:
+        raise UsageError(str(error)) from error
+    log(f"wiring of {bits} slices over the bit's own nets: " +
+        ", ".join(f"{net} {value * 1e15:.3f} fF" for net, value in sorted(added.items(), key=lambda item: -item[1])[:3]))
+    runs.mkdir(parents=True, exist_ok=True)
+    path = runs / f"{bit.NAME}_slice.spice"
+    path.write_text(text)
+    return path
+
+
 def macro(args):
     from kodyn import flow, lef
     from kodyn import macro as tiler
 
     _check_kit()
-    if shutil.which("signoff") is None:
+    if not args.layout_only and shutil.which("signoff") is None:
         raise UsageError("signoff is not on PATH, and the macro's models need its extraction")
     if args.drive != 2:
         raise UsageError(f"--drive {args.drive}: only drive 2 is built, the x4 bit is not built yet")
@@ -222,7 +263,7 @@ def macro(args):
         stack = tiler.build(args.inputs, args.bits)
     except ValueError as error:
         raise UsageError(str(error)) from error
-    libraries = _bit_libraries(pathlib.Path(args.bit_lib))
+    libraries = {} if args.layout_only else _bit_libraries(pathlib.Path(args.bit_lib))
     staging = _staging(args.out)
     try:
         names = [f"{stack.name}{suffix}" for suffix in (".gds", ".lef", ".cdl")]
@@ -233,10 +274,12 @@ def macro(args):
         (staging / names[3]).write_text(flow.tracks(stack.name))
         (staging / names[4]).write_text(flow.pdn(stack.name))
         (staging / names[5]).write_text(flow.tapcell(stack.name))
-        netlists = _extract_macro(stack, staging)
-        models = _macro_models(stack, libraries, netlists, staging)
-        views = [name for name in models if name.endswith(".v")]
-        liberty = [name for name in models if name.endswith(".lib")]
+        views, liberty = [], []
+        if not args.layout_only:
+            netlists = _extract_macro(stack, staging)
+            models = _macro_models(stack, libraries, netlists, staging)
+            views = [name for name in models if name.endswith(".v")]
+            liberty = [name for name in models if name.endswith(".lib")]
         _publish(staging, args.out, names + views)
         _publish(staging, args.lib_out or args.out, liberty)
     finally:
@@ -248,17 +291,18 @@ def macro(args):
 
 
 def _bit_libraries(folder):
-    """The bit's Liberty file of every corner that the folder, or its corners subfolder, holds."""
+    """The Liberty file of the bit in a slice at every corner that the folder, or its corners subfolder, holds."""
     from kodyn import ngspice
 
     found = {}
     for name, corner in ngspice.corners().items():
         for place in (folder, folder / "corners"):
-            path = place / f"{corner.library}.lib"
+            path = place / "slice" / f"{slice_library(corner)}.lib"
             if path.is_file():
                 found[name] = (corner, path)
     if not found:
-        raise UsageError(f"{folder} holds no Liberty file of the bit at any corner of the specification")
+        raise UsageError(f"{folder} holds no Liberty file of the bit in a slice, slice/kodyn_slice_CORNER.lib, "
+                         "at any corner of the specification")
     return found
 
 

@@ -146,16 +146,16 @@ def leakage(simulator, cell):
 def cell(simulator, name, log=print):
     """A domino bit, Y = CLK & F, with a rising arc from every input and the precharge arc from CLK."""
     powers, quiet = leakage(simulator, name)
-    clock = _grid(simulator, lambda s, c: _clock_job(simulator, name, s, c),
-                  lambda waves, s, c: _clock_point(simulator, waves, name, s, c, quiet))
+    clock = _grid(simulator, lambda s, c, tail: _clock_job(simulator, name, s, c),
+                  lambda waves, s, c, tail: _clock_point(simulator, waves, name, s, c, quiet))
 
     # DATA ARCS
     # D0 and RS0 get whole tables. Every other pin is run at one point and
     # shares them where its delay and slew match within the tolerance.
     full = {}
     for pin in ("D0", "RS0"):
-        full[pin] = _grid(simulator, lambda s, c, pin=pin: _data_job(simulator, name, pin, s, c),
-                          lambda waves, s, c, pin=pin: _data_point(simulator, waves, name, pin, s, c, quiet))
+        full[pin] = _grid(simulator, lambda s, c, tail, pin=pin: _data_job(simulator, name, pin, s, c),
+                          lambda waves, s, c, tail, pin=pin: _data_point(simulator, waves, name, pin, s, c, quiet))
     others = [pin for pin in SELECTS + DATA if pin not in full]
     shared = {}
     for pin, waves in zip(others, simulator.run_all([_data_job(simulator, name, pin, *SHARE_POINT) for pin in others])):
@@ -165,8 +165,8 @@ def cell(simulator, name, log=print):
             shared[pin] = "D0" if pin.startswith("D") else "RS0"
         else:
             log(f"{name} {pin}: {single.delay / NS * 1000:.2f} ps against {reference.delay / NS * 1000:.2f} ps, own tables")
-            full[pin] = _grid(simulator, lambda s, c, pin=pin: _data_job(simulator, name, pin, s, c),
-                              lambda waves, s, c, pin=pin: _data_point(simulator, waves, name, pin, s, c, quiet))
+            full[pin] = _grid(simulator, lambda s, c, tail, pin=pin: _data_job(simulator, name, pin, s, c),
+                              lambda waves, s, c, tail, pin=pin: _data_point(simulator, waves, name, pin, s, c, quiet))
     pins_run = simulator.run_all([_pin_job(simulator, name, pin) for pin in SELECTS + DATA])
     own = {pin: _pin_point(simulator, waves, name, pin, quiet) for pin, waves in zip(SELECTS + DATA, pins_run)}
 

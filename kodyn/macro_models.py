@@ -71,6 +71,41 @@ def added_wiring(macro_caps, bit_caps, macro, bit_pins):
     return added
 
 
+def slice_count(macro_caps, prefix="xbit"):
+    """Number of bits of an extracted macro, from the nets of its bits."""
+    found = {int(match[1]) for net in macro_caps for match in [re.match(rf"{prefix}(\d+)_", net)] if match}
+    if not found or found != set(range(len(found))):
+        raise ModelError("the macro's netlist has no run of bit nets from 0")
+    return len(found)
+
+
+def internal_wiring(macro_caps, bit_caps, pins, bits, prefix="xbit"):
+    """Wiring that the macro adds to each net inside the bit, in farads, the worst of its bits."""
+    internal = sorted(net for net in bit_caps if net not in pins)
+    if not internal:
+        raise ModelError("the bit's netlist has no net of its own")
+    added = {}
+    for net in internal:
+        names = [f"{prefix}{i}_{net}" for i in range(bits)]
+        missing = [name for name in names if name not in macro_caps]
+        if missing:
+            raise ModelError(f"the macro's netlist has no net {missing[0]}")
+        added[net] = max(macro_caps[name] for name in names) - bit_caps[net]
+    return added
+
+
+def in_macro_netlist(text, cell, added):
+    """The bit's netlist with the macro's added wiring on its own nets, as capacitors to VSS."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()])
+        end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    except StopIteration:
+        raise ModelError(f"the bit's netlist has no subcircuit {cell}") from None
+    extra = [f"Cmacro_{net} {net} VSS {value:.6g}" for net, value in sorted(added.items()) if value > 0]
+    return "\n".join(lines[:end] + extra + lines[end:]) + "\n"
+
+
 # TABLES
 
 def _interpolate(axis, values, point):
@@ -87,6 +122,11 @@ def loaded(table, extra):
     """The table with extra capacitance, in pF, added to every load of index_2."""
     rows = [[_interpolate(table.index_2, row, load + extra) for load in table.index_2] for row in table.values]
     return Table(table.index_1, table.index_2, rows)
+
+
+def offset(table, amount):
+    """The table with amount added to every entry."""
+    return Table(table.index_1, table.index_2, [[value + amount for value in row] for row in table.values])
 
 
 def worst(tables):
@@ -113,7 +153,7 @@ def bit_cell(path, name):
     return library.one("cell", name)
 
 
-def macro_cell(bit, stack, added):
+def macro_cell(bit, stack, added, vdd):
     """Liberty text of the macro's cell from the bit's cell and the added wiring, in farads."""
     bits, inputs = stack.bits, stack.inputs
     pins = {pin.args[0]: pin for pin in bit.find("pin")}
@@ -171,26 +211,36 @@ def macro_cell(bit, stack, added):
     # OUTPUTS
     output = pins["Y"]
     arcs = {timing.simple["related_pin"]: timing for timing in output.find("timing")}
+    energies = {group.simple["related_pin"]: _tables(group, output_extra) for group in output.find("internal_power")}
+    energies["RS"] = {name: worst([energies.pop(f"RS{k}")[name] for k in range(inputs)]) for name in energies["RS0"]}
+    # A rise charges the macro's own Y wiring from VDD, which the bit's rise
+    # energy left out with the rest of its load.
+    for group in energies.values():
+        if "rise_power" in group:
+            group["rise_power"] = offset(group["rise_power"], output_extra * vdd * vdd)
+    # A selects bus of other width than Y is named bit by bit, as OpenSTA reads
+    # a related bus only as one-to-one.
+    selects_list = " ".join(f"RS[{k}]" for k in range(inputs))
     lines += ["    bus (Y) {", f"      bus_type : {stack.name}_bits;", "      direction : output;"]
+
+    # Each bit's energies go in its own pin, since OpenSTA gives the bits of a
+    # bus none of the bus's internal power.
     for i in range(bits):
-        lines += [f"      pin (Y[{i}]) {{", f'        function : "IQ{i}";', "      }"]
+        lines += [f"      pin (Y[{i}]) {{", f'        function : "IQ{i}";']
+        for related in ["CLK", "RS"] + [f"D{k}" for k in range(inputs)]:
+            name = {"CLK": "CLK", "RS": selects_list}.get(related, f"{related}[{i}]")
+            lines += ["        internal_power () {", f'          related_pin : "{name}";']
+            for kind, table in energies[related].items():
+                lines += liberty._table_lines(kind, table, liberty._template(table, "power"), 10)
+            lines.append("        }")
+        lines.append("      }")
     lines += _timing("CLK", arcs["CLK"].simple, _tables(arcs["CLK"], output_extra))
     merged = {}
     for name in LOAD_TABLES[:2]:
         merged[name] = worst([_tables(arcs[f"RS{k}"], output_extra)[name] for k in range(inputs)])
-    # A bus of other width than Y is named bit by bit, as OpenSTA reads a
-    # related bus only as one-to-one.
-    selects_list = " ".join(f"RS[{k}]" for k in range(inputs))
     lines += _timing(selects_list, arcs["RS0"].simple, merged)
     for k in range(inputs):
         lines += _timing(f"D{k}", arcs[f"D{k}"].simple, _tables(arcs[f"D{k}"], output_extra))
-    energies = {group.simple["related_pin"]: _tables(group, output_extra) for group in output.find("internal_power")}
-    energies["RS"] = {name: worst([energies.pop(f"RS{k}")[name] for k in range(inputs)]) for name in energies["RS0"]}
-    for related in ["CLK", "RS"] + [f"D{k}" for k in range(inputs)]:
-        lines += ["      internal_power () {", f'        related_pin : "{selects_list if related == "RS" else related}";']
-        for name, table in energies[related].items():
-            lines += liberty._table_lines(name, table, liberty._template(table, "power"), 8)
-        lines.append("      }")
     lines += ["    }", "  }"]
     return lines
 
@@ -250,7 +300,7 @@ def library(corner, bit_library, stack, added, generator):
     """A Liberty file for the macro alone, at one corner."""
     text = open(bit_library).read()
     bit = libread.parse(text).one("cell", "kodyn_cpgmux8_x2")
-    cell = macro_cell(bit, stack, added)
+    cell = macro_cell(bit, stack, added, corner.vdd)
     templates = _template_groups(text)
     if not templates:
         raise ModelError(f"{bit_library} has no table templates")

@@ -130,7 +130,8 @@ def liberty_group(text, kind, name):
 def liberty_value(text, cell, pin, related, table, first, second, group="timing", kind="pin"):
     """A table entry of the arc from related to pin (or bus), at index values first and second."""
     body = liberty_group(liberty_group(text, "cell", cell), kind, pin)
-    for timing in re.findall(rf"{group} \(\) \{{(.*?related_pin : \"(\w+)\".*?)\n      \}}", body, re.S):
+    # A related_pin that names several pins is read whole, so that no match runs on into the next group.
+    for timing in re.findall(rf"{group} \(\) \{{(.*?related_pin : \"([^\"]+)\".*?)\n      \}}", body, re.S):
         if timing[1] != related or f"{table} (" not in timing[0]:
             continue
         group = timing[0][timing[0].index(f"{table} ("):]

@@ -26,6 +26,15 @@ def test_sharing_tolerance_is_symmetric_and_tight():
     assert not char.close(100.0, 101.02) and not char.close(101.02, 100.0)
 
 
+@pytest.mark.parametrize("field", ["delay", "transition", "energy"])
+def test_same_edge_just_past_the_tolerance(field):
+    base = char.Edge(100e-12, 50e-12, 1e-14)
+    moved = char.Edge(**{**vars(base), field: getattr(base, field) * 1.0102})
+    assert char.same_edge(base, char.Edge(**{**vars(base), field: getattr(base, field) * 1.0099}), energy=True)
+    assert not char.same_edge(base, moved, energy=True) and not char.same_edge(moved, base, energy=True)
+    assert char.same_edge(base, moved) == (field == "energy")
+
+
 def test_partner_gate_of_each_stack():
     assert char.partner("D3") == "RS3" and char.partner("RS3") == "D3"
 

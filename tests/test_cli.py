@@ -96,6 +96,24 @@ def test_characterise_needs_both_netlists(tmp_path):
     assert not (tmp_path / "lib").exists()
 
 
+def test_characterise_needs_the_macro_netlist(tmp_path):
+    for cell in ("kodyn_out_x2", "kodyn_cpgmux8_x2", "kodyn_sfldmux8_x2", "kodyn_ifbmux8_x2"):
+        (tmp_path / f"{cell}.spice").write_text(f"* {cell}\n")
+    result = run("characterise", "--netlists", str(tmp_path), "--out", str(tmp_path / "lib"))
+    assert result.returncode != 0
+    assert result.stderr.strip() == f"kodyn: no netlist {tmp_path / 'kodyn_mux8x16.spice'}"
+    assert not (tmp_path / "lib").exists()
+
+
+def test_characterise_refuses_a_macro_netlist_without_bits(tmp_path):
+    for cell in ("kodyn_out_x2", "kodyn_cpgmux8_x2", "kodyn_sfldmux8_x2", "kodyn_ifbmux8_x2", "kodyn_mux8x16"):
+        (tmp_path / f"{cell}.spice").write_text(f"* {cell}\nC0 CLK VSS 1f\n")
+    result = run("characterise", "--netlists", str(tmp_path), "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs"))
+    assert result.returncode != 0
+    assert result.stderr.strip() == "kodyn: the macro's netlist has no run of bit nets from 0"
+    assert not (tmp_path / "lib").exists()
+
+
 def test_characterise_needs_a_worker(tmp_path):
     result = run("characterise", "--netlists", str(tmp_path), "--jobs", "0", "--out", str(tmp_path / "lib"))
     assert result.returncode != 0

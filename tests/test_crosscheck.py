@@ -46,6 +46,18 @@ RISE_PATTERN = tuple(a | b for a, b in zip(FALL_PATTERN, FALL_PATTERN[1:]))
 RELAXED_NS = 1.5
 
 
+def test_table_reader_takes_the_named_arc_after_a_bus_of_selects():
+    from kodyn import libread
+    path = ROOT / "lib" / "kodyn_mux8x16_typ_1p20V_25C.lib"
+    output = libread.read(path).one("cell", "kodyn_mux8x16").one("bus", "Y")
+    tables = {timing.simple["related_pin"].strip('"'): timing.one("cell_rise").table()
+              for timing in output.find("timing") if timing.simple["related_pin"].strip('"') != "CLK"}
+    data, selects = tables["D0"], tables[" ".join(f"RS[{k}]" for k in range(8))]
+    assert data.at(0.02, 0.002) != selects.at(0.02, 0.002)
+    assert liberty_value(path.read_text(), "kodyn_mux8x16", "Y", "D0", "cell_rise", 0.02, 0.002, kind="bus") == \
+        pytest.approx(data.at(0.02, 0.002))
+
+
 def hold_run(tmp_path, name, offset_ns):
     return run_deck(tmp_path / name, CASES / "bit_hold.sp", {"NETLIST": netlist(BIT), "OFFSET": f"{offset_ns}n"})
 
@@ -102,20 +114,23 @@ def test_bit_output_energies_against_a_second_deck(tmp_path):
 
 MACRO = "kodyn_mux8x16"
 CORNERS = {"typ": ("tt", 25, 1.2, "typ_1p20V_25C"), "slow": ("ss", 125, 1.08, "slow_1p08V_125C")}
-MACRO_TOLERANCE = 0.05
+MACRO_TOLERANCE = 0.02
+MACRO_LOADS = {"2f": 0.002, "100f": 0.1}
 
 
+@pytest.mark.parametrize("load", list(MACRO_LOADS))
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_macro_end_bits_against_the_macro_tables(tmp_path, corner):
+def test_macro_end_bits_against_the_macro_tables(tmp_path, corner, load):
     process, temperature, supply, library = CORNERS[corner]
     measured = run_deck(tmp_path, CASES / "macro_bits.sp", {
-        "NETLIST": netlist(MACRO), "PROCESS": process, "TEMPERATURE": temperature, "SUPPLY": supply})
+        "NETLIST": netlist(MACRO), "PROCESS": process, "TEMPERATURE": temperature, "SUPPLY": supply, "LOAD": load})
     text = (ROOT / "lib" / f"{MACRO}_{library}.lib").read_text()
+    point = (0.02, MACRO_LOADS[load])
     expected = {
-        "d0_rise": liberty_value(text, MACRO, "Y", "D0", "cell_rise", 0.02, 0.1, kind="bus"),
-        "clk_fall": liberty_value(text, MACRO, "Y", "CLK", "cell_fall", 0.02, 0.1, kind="bus"),
-        "y_rise_slew": liberty_value(text, MACRO, "Y", "D0", "rise_transition", 0.02, 0.1, kind="bus"),
-        "y_fall_slew": liberty_value(text, MACRO, "Y", "CLK", "fall_transition", 0.02, 0.1, kind="bus"),
+        "d0_rise": liberty_value(text, MACRO, "Y", "D0", "cell_rise", *point, kind="bus"),
+        "clk_fall": liberty_value(text, MACRO, "Y", "CLK", "cell_fall", *point, kind="bus"),
+        "y_rise_slew": liberty_value(text, MACRO, "Y", "D0", "rise_transition", *point, kind="bus"),
+        "y_fall_slew": liberty_value(text, MACRO, "Y", "CLK", "fall_transition", *point, kind="bus"),
     }
     assert abs(expected["d0_rise"] - expected["clk_fall"]) > 3 * MACRO_TOLERANCE * expected["clk_fall"], \
         "rise and fall too close to tell a swapped edge"

@@ -225,12 +225,29 @@ def test_bit_library_folder_without_a_corner_is_refused(tmp_path):
     assert "no Liberty file" in refused(tmp_path, result)
 
 
+def test_bit_library_without_the_bit_in_a_slice_is_refused(tmp_path):
+    (tmp_path / "bare").mkdir()
+    shutil.copy(ROOT / "lib" / "kodyn_typ_1p20V_25C.lib", tmp_path / "bare")
+    result = run_macro("--bits", "2", "--out", str(tmp_path / "out"), "--bit-lib", str(tmp_path / "bare"))
+    assert "no Liberty file of the bit in a slice" in refused(tmp_path, result)
+
+
 def test_garbled_bit_library_is_refused(tmp_path):
-    (tmp_path / "garbled").mkdir()
-    text = (ROOT / "lib" / "kodyn_typ_1p20V_25C.lib").read_text()
-    (tmp_path / "garbled" / "kodyn_typ_1p20V_25C.lib").write_text(text[: len(text) // 2])
+    (tmp_path / "garbled" / "slice").mkdir(parents=True)
+    text = (ROOT / "lib" / "slice" / "kodyn_slice_typ_1p20V_25C.lib").read_text()
+    (tmp_path / "garbled" / "slice" / "kodyn_slice_typ_1p20V_25C.lib").write_text(text[: len(text) // 2])
     result = run_macro("--bits", "2", "--out", str(tmp_path / "out"), "--bit-lib", str(tmp_path / "garbled"))
     refused(tmp_path, result)
+
+
+def test_layout_only_needs_no_signoff_and_writes_no_models(tmp_path):
+    (tmp_path / "bin").mkdir()
+    environment = dict(os.environ, PATH=str(tmp_path / "bin"))
+    result = subprocess.run([sys.executable, "-m", "kodyn", "macro", "--bits", "2", "--layout-only",
+                             "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    suffixes = (".gds", ".lef", ".cdl", "_tracks.tcl", "_pdn.tcl", "_tapcell.tcl")
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == sorted(f"kodyn_mux8x2{s}" for s in suffixes)
 
 
 @pytest.mark.parametrize("bits", [0, 65])

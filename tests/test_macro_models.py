@@ -1,3 +1,5 @@
+import types
+
 import pytest
 
 from conftest import ROOT
@@ -50,6 +52,46 @@ def test_added_wiring_takes_the_worst_bit(order):
     added = macro_models.added_wiring(macro, bit, fanout, ["Y", "CLK"])
     assert added["Y"] == pytest.approx(4e-15)
     assert added["CLK"] == pytest.approx(6e-15)
+
+
+# WIRING OVER A SLICE
+@pytest.mark.parametrize("order", [(0.5e-15, 0.2e-15), (0.2e-15, 0.5e-15)])
+def test_internal_wiring_takes_the_worst_bit(order):
+    macro = {"xbit0_dyn": 2.0e-15 + order[0], "xbit1_dyn": 2.0e-15 + order[1], "xbit0_pn": 1.1e-15, "xbit1_pn": 1.0e-15}
+    bit = {"dyn": 2.0e-15, "pn": 1.0e-15, "Y": 3e-15, "VSS": 1e-15}
+    added = macro_models.internal_wiring(macro, bit, {"Y", "VSS"}, 2)
+    assert added == {"dyn": pytest.approx(0.5e-15), "pn": pytest.approx(0.1e-15)}
+
+
+def test_internal_wiring_of_a_missing_bit_or_net_fails():
+    bit = {"dyn": 2.0e-15, "Y": 3e-15}
+    with pytest.raises(macro_models.ModelError, match="xbit1_dyn"):
+        macro_models.internal_wiring({"xbit0_dyn": 2.5e-15}, bit, {"Y"}, 2)
+    with pytest.raises(macro_models.ModelError, match="no net of its own"):
+        macro_models.internal_wiring({"xbit0_dyn": 2.5e-15}, {"Y": 3e-15}, {"Y"}, 1)
+
+
+def test_slice_count_needs_a_run_from_zero():
+    assert macro_models.slice_count({"xbit0_dyn": 1, "xbit1_pn": 1, "xbit1_dyn": 1, "CLK": 1}) == 2
+    with pytest.raises(macro_models.ModelError, match="run of bit nets"):
+        macro_models.slice_count({"xbit0_dyn": 1, "xbit2_dyn": 1})
+    with pytest.raises(macro_models.ModelError, match="run of bit nets"):
+        macro_models.slice_count({"CLK": 1})
+
+
+def test_slice_netlist_puts_the_wiring_inside_the_bit():
+    text = "* x\n.subckt other A\n.ends\n.subckt kodyn_cpgmux8_x2 CLK Y VDD VSS\nX0 dyn Y VDD VDD sg13_lv_pmos\n.ends\n"
+    out = macro_models.in_macro_netlist(text, "kodyn_cpgmux8_x2", {"dyn": 0.4e-15, "pn": 0.0}).splitlines()
+    assert out.index("Cmacro_dyn dyn VSS 4e-16") == out.index(".ends", 3) - 1
+    assert not any(line.startswith("Cmacro_pn") for line in out)
+    assert out[2] == ".ends"
+
+
+def test_slice_netlist_without_the_bit_fails():
+    with pytest.raises(macro_models.ModelError, match="no subcircuit kodyn_cpgmux8_x2"):
+        macro_models.in_macro_netlist(".subckt other A\n.ends\n", "kodyn_cpgmux8_x2", {"dyn": 1e-16})
+    with pytest.raises(macro_models.ModelError, match="no subcircuit kodyn_cpgmux8_x2"):
+        macro_models.in_macro_netlist(".subckt kodyn_cpgmux8_x2 A\nX0 a\n", "kodyn_cpgmux8_x2", {"dyn": 1e-16})
 
 
 def test_added_wiring_of_a_missing_net_fails():
@@ -146,7 +188,7 @@ def test_bit_condition_on_a_pin_the_macro_lacks_fails(when):
 
 
 def test_macro_carries_each_bit_in_its_own_state():
-    bit = libread.read(ROOT / "lib" / "kodyn_typ_1p20V_25C.lib").one("cell", "kodyn_cpgmux8_x2")
+    bit = libread.read(ROOT / "lib" / "slice" / "kodyn_slice_typ_1p20V_25C.lib").one("cell", "kodyn_cpgmux8_x2")
     macro = libread.read(ROOT / "lib" / "kodyn_mux8x16_typ_1p20V_25C.lib").one("cell", "kodyn_mux8x16")
     leakage = {group.simple["when"].strip('"'): float(group.simple["value"]) for group in bit.find("leakage_power")}
     found = {group.simple["when"].strip('"'): float(group.simple["value"]) for group in macro.find("leakage_power")}
@@ -159,3 +201,30 @@ def test_macro_carries_each_bit_in_its_own_state():
     assert len(clock) == 16 * len(bit_clock)
     assert {group.simple["when"].strip('"') for group in clock} == \
         {macro_models.bit_condition(group.simple["when"].strip('"'), i, 8) for group in bit_clock for i in range(16)}
+
+
+def test_each_output_bit_carries_its_own_energies():
+    macro = libread.read(ROOT / "lib" / "kodyn_mux8x16_typ_1p20V_25C.lib").one("cell", "kodyn_mux8x16")
+    output = macro.one("bus", "Y")
+    assert not output.find("internal_power")
+    for i in (0, 15):
+        groups = output.one("pin", f"Y[{i}]").find("internal_power")
+        related = {group.simple["related_pin"].strip('"') for group in groups}
+        assert related == {"CLK", " ".join(f"RS[{k}]" for k in range(8))} | {f"D{k}[{i}]" for k in range(8)}
+
+
+def test_macro_rise_energy_by_hand():
+    bit = libread.read(ROOT / "lib" / "slice" / "kodyn_slice_typ_1p20V_25C.lib").one("cell", "kodyn_cpgmux8_x2")
+    stack = types.SimpleNamespace(name="kodyn_mux8x2", bits=2, inputs=8,
+                                  canvas=types.SimpleNamespace(width=10.0, height=10.0))
+    added = {pin: 0.0 for pin in ["CLK", "Y"] + [f"RS{k}" for k in range(8)] + [f"D{k}" for k in range(8)]}
+    added["Y"] = 2e-15
+    text = "library (x) {\n" + "\n".join(macro_models.macro_cell(bit, stack, added, 1.2)) + "\n}\n"
+    cell = libread.parse(text).one("cell", "kodyn_mux8x2")
+    group = next(g for g in cell.one("bus", "Y").one("pin", "Y[1]").find("internal_power")
+                 if g.simple["related_pin"].strip('"') == "D0[1]")
+    source = next(g for g in bit.one("pin", "Y").find("internal_power") if g.simple["related_pin"].strip('"') == "D0")
+    values = source.one("rise_power").table().values[0]
+    at_102_ff = values[4] + (values[5] - values[4]) * 0.002 / 0.05
+    assert group.one("rise_power").table().values[0][4] == pytest.approx(at_102_ff + 0.002 * 1.2 ** 2, rel=1e-5)
+    assert group.one("rise_power").table().values[0][4] != pytest.approx(at_102_ff, rel=1e-3)

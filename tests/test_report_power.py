@@ -80,9 +80,14 @@ def simulated(tmp_path, cell, pattern, period, bits):
     return -VDD * measured["charge"] / window, measured["high_time"] / window
 
 
-def reported(tmp_path, cell, library, pattern, period, duty, bits):
-    """OpenSTA's power of one instance, with every input's activity and Y's set as the deck makes them."""
-    levels, transitions = PATTERNS[pattern]
+def reported(tmp_path, cell, library, pattern, period, duty, bits, transitions=None, column=3):
+    """OpenSTA's power of one instance, with every input's activity and Y's set as the deck makes them.
+
+    transitions overrides Y's transitions in four cycles, and column picks
+    internal (0), switching (1), leakage (2) or total power (3).
+    """
+    levels, pattern_transitions = PATTERNS[pattern]
+    transitions = pattern_transitions if transitions is None else transitions
     if bits:
         ports = (f"input clk, input [7:0] rs, input [{bits - 1}:0] d0, d1, d2, d3, d4, d5, d6, d7, "
                  f"output [{bits - 1}:0] y")
@@ -110,7 +115,7 @@ def reported(tmp_path, cell, library, pattern, period, duty, bits):
     found = re.search(r"^\s*([-+0-9.e]+)\s+([-+0-9.e]+)\s+([-+0-9.e]+)\s+([-+0-9.e]+)\s+stack\s*$", result.stdout, re.M)
     if result.returncode != 0 or not found or "Warning" in result.stdout + result.stderr:
         raise RuntimeError(result.stdout[-1500:] + result.stderr[-1500:])
-    return float(found[4])
+    return float(found[column + 1])
 
 
 TOLERANCE = 0.10
@@ -139,3 +144,24 @@ def test_report_power_of_the_macro_against_its_supply(tmp_path, pattern):
     tool = reported(tmp_path, MACRO, ROOT / "lib" / f"{MACRO}_typ_1p20V_25C.lib", pattern, period, duty, MACRO_BITS)
     print(f"macro {pattern}: ngspice {supply * 1e6:.2f} uW, report_power {tool * 1e6:.2f} uW")
     assert tool == pytest.approx(supply, rel=TOLERANCE)
+
+
+# OpenSTA gives the bits of a bus none of the internal power written at the
+# bus, so Y's toggles would add nothing to the macro. The energy that they add
+# to each of its bits is held to the bit's own, at the same activities.
+def test_y_toggles_reach_every_bit_of_the_macro(tmp_path):
+    period = 1 / 500e6
+    libraries = {"kodyn_cpgmux8_x2": (ROOT / "lib" / "slice" / "kodyn_slice_typ_1p20V_25C.lib", 0),
+                 MACRO: (ROOT / "lib" / f"{MACRO}_typ_1p20V_25C.lib", MACRO_BITS)}
+    added = {}
+    for cell, (library, bits) in libraries.items():
+        internal = []
+        for transitions in (0, 8):
+            folder = tmp_path / f"{cell}_{transitions}"
+            folder.mkdir()
+            internal.append(reported(folder, cell, library, "every_cycle", period, 0.5, bits, transitions, column=0))
+        added[cell] = (internal[1] - internal[0]) / max(bits, 1)
+    print(f"Y's toggles add {added['kodyn_cpgmux8_x2'] * 1e6:.2f} uW to the bit and {added[MACRO] * 1e6:.2f} uW "
+          "to each bit of the macro")
+    assert added["kodyn_cpgmux8_x2"] > 5e-6
+    assert added[MACRO] == pytest.approx(added["kodyn_cpgmux8_x2"], rel=TOLERANCE)

@@ -149,7 +149,8 @@ python -m kodyn macro --inputs 8 --bits 16 --out build/kodyn_mux8x16
 ```
 
 This draws the macro, extracts it with `signoff extract`, and writes every view
-of it in one run. Any count from 1 to 64 bits can be built, and the cell is then
+of it in one run. With `--layout-only` it writes the GDS, LEF, CDL and the
+flow's files alone, with no extraction and no models. Any count from 1 to 64 bits can be built, and the cell is then
 named kodyn_mux8xN. Other fan-in than 8 inputs, and other drive than the
 default `--drive 2`, are refused, since wider bits and the x4 bit are not built
 yet. A missing tool, kit or bit Liberty file, or an output place that is a file,
@@ -181,12 +182,13 @@ user's design can then be routed over the dynamic nodes or the straps. The
 signal pins meet the edges, so the router reaches them on their own layer from
 outside.
 
-The macro's tables are the bit's tables from the committed Liberty of each
-corner (`--bit-lib` names another folder, `--lib-out` another folder for the
-Liberty files), with the wiring that the macro adds to each pin taken from its
-extracted netlist. The added Y wiring moves the load index of every delay, slew
-and energy table, and the added strap and track wiring goes into the pin
-capacitances. Each bus pin gets the worst of its bits. The extraction holds
+The macro's tables are those of the bit as it sits in a slice, from the
+committed Liberty of each corner in `lib/slice/` (`--bit-lib` names another
+folder that holds a `slice/` folder, `--lib-out` another folder for the Liberty
+files). The Models section says how that bit is characterised. The wiring that
+the macro adds to each pin is taken from the macro's own extracted netlist. The
+added Y wiring moves the load index of every delay, slew and energy table, and
+the added strap and track wiring goes into the pin capacitances. Each bus pin gets the worst of its bits. The extraction holds
 capacitance only, so the strap resistance is left out. By hand it adds about
 1.6 ps to the top bit's clock arc (31 ohm of Metal2 against 98 fF), half a
 percent of the clear delay. Every bit has the same delays, so the Verilog model
@@ -307,8 +309,8 @@ built from the bit's, as the Macro section says.
 make models
 ```
 
-It rebuilds the cells, extracts kodyn_out_x2, kodyn_cpgmux8_x2 and the peer
-bits with `signoff extract`, runs
+It rebuilds the cells, draws the macro's layout, extracts kodyn_out_x2,
+kodyn_cpgmux8_x2, the peer bits and kodyn_mux8x16 with `signoff extract`, runs
 `python -m kodyn characterise --netlists build/extracted --out build/lib`, and
 builds the macro with its models from that Liberty into the same folder.
 
@@ -316,8 +318,30 @@ The characteriser runs one ngspice thread per simulation in a folder of its own
 under `build/char`, as many at once as there are cores (`--jobs`). Its table
 grids and search step counts are fixed numbers, so a run of the same layout takes the same
 simulations. `make models` then copies the result to `lib/kodyn_typ_1p20V_25C.lib`,
-`lib/kodyn_slow_1p08V_125C.lib` and the Verilog models in `cells/`, all of which
-are committed and compared with a fresh run by signoff.
+`lib/kodyn_slow_1p08V_125C.lib`, the two files of the bit in a slice in
+`lib/slice/` and the Verilog models in `cells/`, all of which are committed and
+compared with a fresh run by signoff.
+
+The bit's clock arc is taken in steady running where the first edge differs.
+At 20 ps and 100 fF the slowest stack is run from the operating point and again
+after one clock cycle, 1 ns high and 1 ns low with Y held high. Where the two
+differ in delay or slew by more than the sharing tolerance of 1%, every point of
+the table is taken after such a cycle, and D0 and RS0 are judged the same way.
+In the run of the committed files, the clock arc was steady and the data arcs
+were not. A clear after a long clock stop is therefore slower than the tables,
+by 5.9 ps (1.8%) at typ and 10.2 ps (2.0%) at slow with 100 fF.
+
+The bit as it sits in a slice has wiring on its own nets that the bit alone
+lacks. The straps and tracks over a slice add 0.42 fF to DYN, 0.38 fF to PN and
+under 0.07 fF to every other net, the worst bit of kodyn_mux8x16's extraction.
+The characteriser puts this wiring on the bit's extracted netlist as capacitors
+to VSS and runs each table with its own arcs once at 20 ps and 100 fF, in the
+same running as the bit alone. A table whose delay, slew or energy moves by more
+than 1% is characterised again, and so is a constraint table whose boundary
+leaves the bare bit's last search bracket by more than 1%. Every other table,
+the pin capacitances and the clock limits are those of the bit alone. The result
+is `lib/slice/kodyn_slice_typ_1p20V_25C.lib` and its slow twin, which only the
+macro command reads.
 
 | view | content |
 |---|---|
@@ -341,8 +365,11 @@ inputs are return-to-zero, so the domino models carry no rising arc from CLK.
 The bit's clock energy and leakage are given per state with `when`, as the
 kit's cells give them, and the macro carries each bit's groups on that bit's
 own pins, so that a power tool adds up sixteen bits each in its own state. The
-CLK strap's own charge is in the macro's CLK pin capacitance, which a tool
-counts as switching power of the clock net.
+Y energies of the macro sit in each pin of the Y bus rather than in the bus,
+since OpenSTA gives the bits of a bus none of the internal power written at the
+bus. The macro's rise energies include the charge of its own Y wiring. The CLK
+strap's own charge is in the macro's CLK pin capacitance, which a tool counts
+as switching power of the clock net.
 
 Y's activity must come from a VCD of the design or be set on the Y pins with
 `set_power_activity`. With only the inputs' activities set, OpenSTA propagates
@@ -350,8 +377,9 @@ Y's activity through the flip-flop model, and with data that sets and clears Y
 in every cycle it reports 13.06 uW for the bit at 200 MHz, against 44.96 uW
 with Y's activity set and 43.09 uW from the bit's supply in ngspice.
 `tests/test_report_power.py` holds report_power within 10% of ngspice for the
-bit and the macro at four patterns, and the figures are in
-[doc/results.rst](doc/results.rst). OpenSTA also takes the inputs of a `when`
+bit and the macro at four patterns, and the power that Y's toggles add to each
+bit of the macro within 10% of what they add to the bit in a slice. The figures
+are in [doc/results.rst](doc/results.rst). OpenSTA also takes the inputs of a `when`
 condition as independent: with every input at a duty of 0.5, F is high with a
 probability of 1 - 0.75^8 = 0.90, where one-hot selects give at most 0.5, so
 the selects' activities should be set too.
