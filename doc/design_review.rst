@@ -729,7 +729,7 @@ while DR50 was repaired.
        macro's wiring on its own nets, the worst bit's, and the macro's
        tables come from it. With the old Liberty, the end bits' D0 to Y rise
        at 2 fF read 1.024 of the tables at typ and 1.020 at slow; with the
-       new one every delay and slew of both end bits lies within 1.1% at 2 fF
+       new one every delay and slew of both end bits lies within 1.0% at 2 fF
        and 100 fF.
      - ``tests/test_crosscheck.py``, the end bits of the extracted macro in a
        running clock at 2 fF and 100 fF, typ and slow, within 2%.

@@ -750,7 +750,7 @@ against the supply power in ngspice on the extracted netlist, at typ and 25 C
 with 100 fF on every Y, RS0 high and D0 in four patterns. The bit runs at 200
 MHz and the macro, with all sixteen bits switching alike, at 500 MHz. The
 figures are in uW, from ``tests/test_report_power.py`` on the sources of commit
-f793cd9, with the activity of Y set as the deck makes it and, for the last
+f1a876d, with the activity of Y set as the deck makes it and, for the last
 columns, from the same scripts with only the inputs' activities set.
 
 .. list-table::
@@ -765,37 +765,41 @@ columns, from the same scripts with only the inputs' activities set.
      - macro, inputs only
    * - the study's, D0 two cycles high and two low
      - 18.84
-     - 19.25
-     - 18.02
+     - 19.23
+     - 18.01
      - 766.4
-     - 702.1
-     - 651.7
+     - 780.2
+     - 729.0
    * - D0 held high
      - 14.00
      - 13.89
      - 13.89
      - 566.0
-     - 555.5
-     - 555.5
+     - 563.8
+     - 563.8
    * - D0 held low
      - 4.30
-     - 4.30
-     - 4.30
+     - 4.29
+     - 4.29
      - 172.9
-     - 171.8
-     - 171.8
+     - 173.7
+     - 173.7
    * - D0 set and cleared every cycle
      - 43.09
-     - 44.96
-     - 13.06
+     - 44.91
+     - 13.05
      - 1736.6
-     - 1571.1
-     - 471.8
+     - 1827.1
+     - 529.2
 
-With Y's activity set, the bit lies within 4.3% of ngspice and the macro
-within 9.5%, the macro always below. The macro's tables leave out the wiring
-that the macro adds to DYN and PN, the likeliest cause, which is not yet
-checked. Before the macro carried each bit's state, it read 145.5 uW in every
+With Y's activity set, the bit lies within 4.3% of ngspice and the macro within
+5.3%, both above it where Y toggles. On the sources of f793cd9 the macro read
+7.6% and 9.2% below in the two patterns where Y toggles, since OpenSTA gives the
+bits of a bus none of the internal power written at the bus, and Y's energies
+were written there (DR63 in the design review). Each pin of the Y bus now
+carries its bit's energies, and Y's toggles add 15.62 uW to each bit of the
+macro at 500 MHz against 14.65 uW to the bit in a slice, and 0.00 uW with the
+old Liberty. Before the macro carried each bit's state, it read 145.5 uW in every
 pattern at 200 MHz, as the fourth review found.
 
 Cross-checks

@@ -198,8 +198,11 @@ both read.
 In CI the macro is judged by its drawn checks, by the static Liberty checks and by
 the bench of the macro_function row, `benches/macro.sp`, which runs 17 cycles at
 500 MHz with 100 fF on every Y and checks each bit against its own function. The
-Liberty tables of the end bits are compared with one run of the extracted macro
-per corner, with all 16 bits switching, in `tests/test_crosscheck.py`.
+Liberty tables of the end bits are compared with runs of the extracted macro at
+typ and slow, with all 16 bits switching in a running clock and 2 fF or 100 fF
+on every Y, in `tests/test_crosscheck.py`. Each delay and slew must lie within
+2%. On the Liberty of f1a876d the worst was 1.0%, the Y rise slew at typ with
+2 fF.
 
 CI does not re-simulate the macro's Liberty bit by bit. Its 272 arcs and 272
 constraints a corner would take signoff several core-hours, more than the CI
@@ -327,8 +330,8 @@ At 20 ps and 100 fF the slowest stack is run from the operating point and again
 after one clock cycle, 1 ns high and 1 ns low with Y held high. Where the two
 differ in delay or slew by more than the sharing tolerance of 1%, every point of
 the table is taken after such a cycle, and D0 and RS0 are judged the same way.
-In the run of the committed files, the clock arc was steady and the data arcs
-were not. A clear after a long clock stop is therefore slower than the tables,
+In the characterisation of commit f1a876d, whose files are committed, the clock
+arc was steady and the data arcs were not. A clear after a long clock stop is therefore slower than the tables,
 by 5.9 ps (1.8%) at typ and 10.2 ps (2.0%) at slow with 100 fF.
 
 The bit as it sits in a slice has wiring on its own nets that the bit alone
@@ -338,8 +341,11 @@ The characteriser puts this wiring on the bit's extracted netlist as capacitors
 to VSS and runs each table with its own arcs once at 20 ps and 100 fF, in the
 same running as the bit alone. A table whose delay, slew or energy moves by more
 than 1% is characterised again, and so is a constraint table whose boundary
-leaves the bare bit's last search bracket by more than 1%. Every other table,
-the pin capacitances and the clock limits are those of the bit alone. The result
+leaves the bare bit's last search bracket by more than 1%. A pin whose table is
+characterised again takes its capacitance and energies from the same runs.
+Every other table and the clock limits are those of the bit alone. In the run of
+f1a876d the clock arc, D0, RS0 and the constraints of both were characterised
+again, and the other pins follow D0 and RS0, whose tables they share. The result
 is `lib/slice/kodyn_slice_typ_1p20V_25C.lib` and its slow twin, which only the
 macro command reads.
 
