@@ -52,7 +52,7 @@ extract-macro:
 
 # The end bits of the extracted macro, cleared at slow by a 300 ps clock edge.
 macro-clear-check:
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_crosscheck.py -k "slow_clock_edge and 300p"
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_macro_crosscheck.py -k "slow_clock_edge and 300p"
 
 lib: extract
 	$(PYTHON) -m kodyn characterise --netlists $(EXTRACTED) --out $(LIB) --jobs $(JOBS)

@@ -24,7 +24,7 @@ exists and passes.
        and the macro's tables are built from it with the strap wiring. The macro is
        re-simulated whole only by make macro-signoff.
      - ``make check`` prints the minutes of each stage, and the run pinned to two
-       CPUs is recorded under CI time below. ``tests/test_crosscheck.py``
+       CPUs is recorded under CI time below. ``tests/test_macro_crosscheck.py``
        compares the top and bottom bits of the extracted macro with the macro's
        tables at typ and slow, and ``make macro-signoff`` is the by-hand run.
    * - DR2
@@ -280,9 +280,9 @@ These cases came up while the macro was built and checked in release 1 step 3.
      - low
      - None. The bit's tables stand for every bit, as DR1 asks, and the gap is
        well inside the 5% that signoff allows an arc.
-     - ``tests/test_crosscheck.py``, which holds both end bits to the macro's
-       tables within 5% at typ and slow, and checks that rise and fall are far
-       enough apart to show a swapped edge.
+     - ``tests/test_macro_crosscheck.py``, which holds both end bits to the
+       macro's tables within 2% at typ and slow, at 2 fF and 100 fF, and checks
+       that rise and fall are far enough apart to show a swapped edge.
    * - DR19
      - The extraction holds capacitance only, so the CLK and RS straps have no
        resistance in the netlist, in the cross-check or in the tables.
@@ -731,7 +731,7 @@ while DR50 was repaired.
        at 2 fF read 1.024 of the tables at typ and 1.020 at slow; with the
        new one every delay and slew of both end bits lies within 1.0% at 2 fF
        and 100 fF.
-     - ``tests/test_crosscheck.py``, the end bits of the extracted macro in a
+     - ``tests/test_macro_crosscheck.py``, the end bits of the extracted macro in a
        running clock at 2 fF and 100 fF, typ and slow, within 2%.
    * - DR56
      - Characterising the bit again as it sits in the macro would take CI past
@@ -767,7 +767,7 @@ while DR50 was repaired.
        from 0.42 to 0.18 um fails the 300 ps case; at 0.19 um, in a trial on
        the extracted netlist with only the channel lengths changed, bit 0 was
        left at 0.131 V and bit 15 at 0.101 V, about the 10% line.
-     - ``tests/test_crosscheck.py`` and the planted fault
+     - ``tests/test_macro_crosscheck.py`` and the planted fault
        ``cpg_chain_short_in_macro``. The bit's own bench at slow, with its 20
        ps ramps, also fails on that patch: bit_precharge 0.614 and 5 wrong
        samples, while the cpg bench's pulse rows still pass.
@@ -847,7 +847,7 @@ These rows belong to steps that follow, and none is covered yet.
      - high
      - The macro's pulse widths add the buffer's skew, and its hold, removal
        and RS arcs carry the drivers' delays.
-     - release 3 step 3, ``tests/test_crosscheck.py`` on the macro with its
+     - release 3 step 3, ``tests/test_macro_crosscheck.py`` on the macro with its
        driver row
    * - DR31
      - The planted fault that shortens the delay chain edits the chain's

@@ -46,4 +46,4 @@ The macro's arcs have not been compared with ngspice by signoff. Each arcs deck
 of the macro holds about 10,000 lines, and the run's four decks a corner did
 not finish in 30 minutes each. ``signoff/kodyn_macro.toml`` now sets patience
 to 3, which triples every time-out, for the next run. In CI the macro's end
-bits are held to its tables at one point a corner by ``tests/test_crosscheck.py``.
+bits are held to its tables at two loads a corner by ``tests/test_macro_crosscheck.py``.

@@ -167,6 +167,13 @@ def liberty_attribute(text, cell, pin, name):
     return float(match[1])
 
 
+def extracted(cell):
+    """The netlist of a cell that make extract wrote."""
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing: run make extract first"
+    return path
+
+
 def run_deck(folder, deck, replacements):
     """Run a hand-written deck with its placeholders filled, one thread, and return its measures."""
     import os

@@ -2,17 +2,12 @@ import csv
 
 import pytest
 
-from conftest import ROOT, LibertyError, liberty_attribute, liberty_constraint, liberty_value, run_deck
+from conftest import ROOT, LibertyError, extracted as netlist, liberty_attribute, liberty_constraint, liberty_value, \
+    run_deck
 
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 TYP = ROOT / "lib" / "kodyn_typ_1p20V_25C.lib"
-
-
-def netlist(cell):
-    path = EXTRACTED / f"{cell}.spice"
-    assert path.is_file(), f"{path} is missing: run make extract first"
-    return path
 
 
 def test_inverter_delay_against_a_meas_deck(tmp_path):
@@ -110,33 +105,6 @@ def test_bit_output_energies_against_a_second_deck(tmp_path):
     load_energy = 0.1e-12 * 1.2 ** 2
     assert -measured["clear_charge"] * 1.2 / 1e-12 == pytest.approx(clear, rel=0.05)
     assert (-measured["rise_charge"] * 1.2 - load_energy) / 1e-12 == pytest.approx(rise, rel=0.05)
-
-
-MACRO = "kodyn_mux8x16"
-CORNERS = {"typ": ("tt", 25, 1.2, "typ_1p20V_25C"), "slow": ("ss", 125, 1.08, "slow_1p08V_125C")}
-MACRO_TOLERANCE = 0.02
-MACRO_LOADS = {"2f": 0.002, "100f": 0.1}
-
-
-@pytest.mark.parametrize("load", list(MACRO_LOADS))
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_macro_end_bits_against_the_macro_tables(tmp_path, corner, load):
-    process, temperature, supply, library = CORNERS[corner]
-    measured = run_deck(tmp_path, CASES / "macro_bits.sp", {
-        "NETLIST": netlist(MACRO), "PROCESS": process, "TEMPERATURE": temperature, "SUPPLY": supply, "LOAD": load})
-    text = (ROOT / "lib" / f"{MACRO}_{library}.lib").read_text()
-    point = (0.02, MACRO_LOADS[load])
-    expected = {
-        "d0_rise": liberty_value(text, MACRO, "Y", "D0", "cell_rise", *point, kind="bus"),
-        "clk_fall": liberty_value(text, MACRO, "Y", "CLK", "cell_fall", *point, kind="bus"),
-        "y_rise_slew": liberty_value(text, MACRO, "Y", "D0", "rise_transition", *point, kind="bus"),
-        "y_fall_slew": liberty_value(text, MACRO, "Y", "CLK", "fall_transition", *point, kind="bus"),
-    }
-    assert abs(expected["d0_rise"] - expected["clk_fall"]) > 3 * MACRO_TOLERANCE * expected["clk_fall"], \
-        "rise and fall too close to tell a swapped edge"
-    for figure, value in expected.items():
-        for bit in (0, 15):
-            assert measured[f"{figure}_bit{bit}"] * 1e9 == pytest.approx(value, rel=MACRO_TOLERANCE), (figure, bit)
 
 
 # MEASUREMENT
@@ -304,17 +272,3 @@ def test_peer_precharge_arc_and_energies_against_a_second_deck(tmp_path, cell):
     load_energy = 0.01e-12 * 1.2 ** 2
     assert -measured["fall_charge"] * 1.2 / 1e-12 == pytest.approx(precharge, rel=PEER_TOLERANCE)
     assert (-measured["rise_charge"] * 1.2 - load_energy) / 1e-12 == pytest.approx(evaluate, rel=PEER_TOLERANCE)
-
-
-# SLOW CLOCK EDGE
-# The macro adds wiring to DYN and PN that the bare bit lacks, so the end bits
-# of the extracted macro must still be cleared at slow, by a fast and by a
-# 300 ps clock edge. Y is read 2 ns after the edge starts.
-@pytest.mark.parametrize("ramp", ["20p", "300p"])
-def test_macro_end_bits_cleared_by_a_slow_clock_edge(tmp_path, ramp):
-    measured = run_deck(tmp_path, CASES / "macro_slow_clear.sp", {
-        "NETLIST": netlist(MACRO), "PROCESS": "ss", "TEMPERATURE": 125, "SUPPLY": 1.08, "RAMP": ramp})
-    for bit in (0, 15):
-        assert measured[f"held_bit{bit}"] > 0.9 * 1.08, f"bit {bit} was not set before the edge"
-        assert measured[f"cleared_bit{bit}"] < 0.1 * 1.08, \
-            f"bit {bit} not cleared at slow with a {ramp} clock ramp: Y at {measured[f'cleared_bit{bit}']:.3f} V"

@@ -200,7 +200,7 @@ the bench of the macro_function row, `benches/macro.sp`, which runs 17 cycles at
 500 MHz with 100 fF on every Y and checks each bit against its own function. The
 Liberty tables of the end bits are compared with runs of the extracted macro at
 typ and slow, with all 16 bits switching in a running clock and 2 fF or 100 fF
-on every Y, in `tests/test_crosscheck.py`. Each delay and slew must lie within
+on every Y, in `tests/test_macro_crosscheck.py`. Each delay and slew must lie within
 2%. On the Liberty of f1a876d the worst was 1.0%, the Y rise slew at typ with
 2 fF.
 
