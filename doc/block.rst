@@ -70,6 +70,9 @@ Flow settings
    * - macro place
      - ``block/macro_place.tcl`` by MACRO_PLACEMENT_TCL, and MACRO_PLACE_HALO
        as the README gives it
+   * - data pin channel
+     - a soft placement blockage 9.6 um wide in front of the macro's D pins,
+       from (48.96, 52.92) to (58.56, 114.24) um
    * - taps
      - ``kodyn_mux8x16_tapcell.tcl`` from the macro command with TAP_CELL_NAME
        kodyn_tap: the rows cut 3.84 um from the macro, and a tap every 17 um,
@@ -83,6 +86,13 @@ Flow settings
      - slow, for sizing, repair and clock tree
    * - detailed route seed
      - OR_SEED 7
+
+The channel in front of the D pins came from the two-CPU CI run of d5bec96,
+whose detailed route took 10.8 minutes. Five shorts between data nets, 1.3 to
+6.3 um left of the macro's edge, held it for two iterations and a stubborn-tiles
+pass. On four CPUs with the same sources, the route took 6.8 minutes without the
+channel and 2.5 minutes with it, in three iterations. A soft blockage keeps the
+global placer out but lets the row's taps stay where the tap file puts them.
 
 The block takes the macro's router grid, power grid and tap file from the files
 that the macro command writes beside its views, as a user of the macro does, and

@@ -706,7 +706,7 @@ The macro's Liberty as tools read it
 ------------------------------------
 
 The fourth review's decks on the extracted macros, and the sixth round's
-reading of OpenSTA's power code, gave the rows below. DR63 to DR65 came up
+reading of OpenSTA's power code, gave the rows below. DR63 to DR66 came up
 while DR50 was repaired.
 
 .. list-table::
@@ -813,6 +813,15 @@ while DR50 was repaired.
      - low
      - It is added back to every rise_power table of the macro.
      - ``tests/test_macro_models.py``, one entry by hand.
+   * - DR66
+     - With the new macro Liberty the block placed differently, and its
+       detailed route took 10.8 minutes of the two-CPU CI run of d5bec96,
+       held by five shorts between data nets just left of the macro's D pins.
+       CI then took 59.4 minutes.
+     - high
+     - A soft placement blockage 9.6 um wide in front of the D pins. The
+       block note gives the trial on four CPUs.
+     - the block stage of the two-CPU run under CI time below
 
 The fourth review's other rows
 ------------------------------
