@@ -899,19 +899,21 @@ CI time
 -------
 
 DR1 asks for CI to end within 45 minutes on two cores. We ran ``.ci/run`` on a
-clean clone of commit 9f3e998, with an empty HOME and pinned to two CPUs by
-``taskset -c 0,1``, with nothing else running on the machine. It passed in 44.9
-minutes, at the edge of the budget.
+clean clone of commit 190ad68, with an empty HOME and pinned to two CPUs by
+``taskset -c 0,1``. It passed in 52.0 minutes, 7 over the budget. The other six
+CPUs of the machine were running our own simulations and layout checks for part
+of that time, so the figure may be a little high. Two stages grew past their
+earlier share.
 
-The review's run of commit 2a5f733 on two CPUs took 47.2 minutes, and our run of
-5385037, before the study's repair and the macro's power by state, 39.5. Three
-changes brought the time down: pytest runs on two workers, the characteriser
-starts as many simulations as the process has CPUs rather than eight on two, and
-the planted obstruction fault routes six nets across the macro instead of the
-whole block. What came after added it back: the peers' logic runs 289 vectors,
-signoff's arcs now time the peers' precharge arcs, a seventh planted fault
-rebuilds and extracts the macro, and pytest runs the report_power comparison of
-the macro at four patterns and the slow clear of its end bits.
+- models, 13.6 minutes against 9.2 on 9f3e998: the bit in a slice takes 306 runs
+  a corner against 393 for the bit alone (DR56), and the clock arc's steady
+  check and lead cycle add a few more.
+- pytest, 7.5 minutes against 5.7: the macro's end bits run at two loads in a
+  running clock, four decks of the 16-bit macro where there were two shorter ones.
+
+The run of d5bec96, before the channel of DR66, took 59.4 minutes, with 12.7 in
+the block stage, and the run of 9f3e998 took 44.9. The review's run of commit
+2a5f733 took 47.2 minutes, and our run of 5385037 39.5.
 
 .. list-table::
    :header-rows: 1
@@ -919,24 +921,24 @@ the macro at four patterns and the slow clear of its end bits.
    * - Stage
      - Minutes
    * - build
+     - 0.0
+   * - layout, the macro's views for its extraction
      - 0.1
-   * - extract, the bit, the inverter, the peer bits and the kit's cells
+   * - extract, the bit, the inverter, the peer bits, the macro and the kit's cells
      - 0.1
-   * - models, the bit, the inverter and the two peer bits at typ and slow
-     - 9.2
+   * - models, the bit alone and in a slice, the inverter and the two peer bits at typ and slow
+     - 13.6
    * - macro, with every view and its own extraction
      - 0.1
-   * - extract-macro, for the cross-checks
-     - 0.1
    * - block, with the launch, over-macro and timing checks and the small route
-     - 3.7
+     - 5.2
    * - signoff
-     - 25.1
-   * - pytest, 337 tests on two workers
-     - 5.7
+     - 24.6
+   * - pytest, 363 tests on two workers
+     - 7.5
    * - whole run, with the Python set-up
-     - 44.9
+     - 52.0
 
 Within signoff, the checks run side by side. The arcs check ran longest, for
-1384 s, the logic and spec checks for 844 s each, the liberty check for 759 s
-and the seven planted faults for 116 s.
+1348 s, the logic and spec checks for 810 s each, the liberty check for 628 s
+and the seven planted faults for 125 s.
