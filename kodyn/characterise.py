@@ -314,18 +314,20 @@ def _data_grid(simulator, pin, steady, quiet):
                  lambda waves, s, c, tail: _data_point(simulator, waves, pin, s, c, quiet, steady, tail))
 
 
-def _steady_pins(simulator, slowest, quiet, log):
-    """CLK and the data pins with their own tables, where the first edge differs from steady running."""
+def _steady_pins(simulator, slowest, clock_first, quiet, log):
+    """CLK and the data pins with their own tables, where the first edge differs from steady running.
+
+    clock_first is the slowest stack's clear from the first edge, already run.
+    """
     point = SHARE_POINT
-    pins = ("CLK", "D0", "RS0")
-    jobs = [_clock_job(simulator, slowest, *point, steady) for steady in (False, True)]
-    jobs += [_data_job(simulator, pin, *point, steady) for pin in pins[1:] for steady in (False, True)]
-    runs = simulator.run_all(jobs)
+    jobs = [_clock_job(simulator, slowest, *point, True)]
+    jobs += [_data_job(simulator, pin, *point, steady) for pin in ("D0", "RS0") for steady in (False, True)]
+    clock_running, *data = simulator.run_all(jobs)
+    edges = {"CLK": (clock_first, _clock_point(simulator, clock_running, *point, quiet, True)["edge"])}
+    for index, pin in enumerate(("D0", "RS0")):
+        edges[pin] = tuple(_data_point(simulator, data[2 * index + k], pin, *point, quiet, bool(k))["edge"] for k in (0, 1))
     steady = set()
-    for index, pin in enumerate(pins):
-        measure = (lambda w, s: _clock_point(simulator, w, *point, quiet, s)) if pin == "CLK" else \
-            (lambda w, s, pin=pin: _data_point(simulator, w, pin, *point, quiet, s))
-        first, running = (measure(runs[2 * index + k], bool(k))["edge"] for k in (0, 1))
+    for pin, (first, running) in edges.items():
         if not same_edge(first, running):
             steady.add(pin)
             log(f"{pin}: first edge {first.delay / NS * 1000:.2f} ps, steady {running.delay / NS * 1000:.2f} ps, steady tables")
@@ -340,10 +342,10 @@ def bit_arcs(simulator, quiet, log=print):
     # CLOCK ARC ON THE SLOWEST STACK
     point = SHARE_POINT
     runs = simulator.run_all([_clock_job(simulator, k, *point) for k in range(STACKS)])
-    delays = [_clock_point(simulator, waves, *point, quiet)["edge"].delay for waves in runs]
-    slowest = slowest_stack(delays)
-    log(f"clock arc: slowest stack {slowest}, {delays[slowest] / NS * 1000:.1f} ps at {point[1] / PF * 1000:g} fF")
-    steady = _steady_pins(simulator, slowest, quiet, log)
+    edges = [_clock_point(simulator, waves, *point, quiet)["edge"] for waves in runs]
+    slowest = slowest_stack([edge.delay for edge in edges])
+    log(f"clock arc: slowest stack {slowest}, {edges[slowest].delay / NS * 1000:.1f} ps at {point[1] / PF * 1000:g} fF")
+    steady = _steady_pins(simulator, slowest, edges[slowest], quiet, log)
     clock = _clock_grid(simulator, slowest, "CLK" in steady, quiet)
 
     # DATA ARCS

@@ -84,14 +84,8 @@ def internal_wiring(macro_caps, bit_caps, pins, bits, prefix="xbit"):
     internal = sorted(net for net in bit_caps if net not in pins)
     if not internal:
         raise ModelError("the bit's netlist has no net of its own")
-    added = {}
-    for net in internal:
-        names = [f"{prefix}{i}_{net}" for i in range(bits)]
-        missing = [name for name in names if name not in macro_caps]
-        if missing:
-            raise ModelError(f"the macro's netlist has no net {missing[0]}")
-        added[net] = max(macro_caps[name] for name in names) - bit_caps[net]
-    return added
+    nets = {net: [(f"{prefix}{i}_{net}", 1) for i in range(bits)] for net in internal}
+    return added_wiring(macro_caps, bit_caps, nets, internal)
 
 
 def in_macro_netlist(text, cell, added):

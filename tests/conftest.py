@@ -6,6 +6,9 @@ import sys
 import klayout.db as db
 import pytest
 
+from kodyn import libread
+from kodyn.libread import LibertyError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -109,10 +112,6 @@ def layer_region(canvas, name):
     return db.Region(canvas.cell.begin_shapes_rec(index))
 
 
-class LibertyError(ValueError):
-    pass
-
-
 def liberty_group(text, kind, name):
     """Body of the first group 'kind (name) { ... }', braces balanced."""
     match = re.search(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", text)
@@ -129,18 +128,13 @@ def liberty_group(text, kind, name):
 
 def liberty_value(text, cell, pin, related, table, first, second, group="timing", kind="pin"):
     """A table entry of the arc from related to pin (or bus), at index values first and second."""
-    body = liberty_group(liberty_group(text, "cell", cell), kind, pin)
-    # A related_pin that names several pins is read whole, so that no match runs on into the next group.
-    for timing in re.findall(rf"{group} \(\) \{{(.*?related_pin : \"([^\"]+)\".*?)\n      \}}", body, re.S):
-        if timing[1] != related or f"{table} (" not in timing[0]:
+    body = libread.parse(text).one("cell", cell).one(kind, pin)
+    for arc in body.find(group):
+        if arc.simple.get("related_pin", "").strip('"') != related or not arc.find(table):
             continue
-        group = timing[0][timing[0].index(f"{table} ("):]
-        index_1 = [float(v) for v in re.search(r'index_1 \("([^"]*)"\)', group)[1].split(",")]
-        index_2 = [float(v) for v in re.search(r'index_2 \("([^"]*)"\)', group)[1].split(",")]
-        rows = re.search(r"values \((.*?)\);", group, re.S)[1]
-        values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows)]
+        values = arc.one(table).table()
         try:
-            return values[index_1.index(first)][index_2.index(second)]
+            return values.at(first, second)
         except ValueError:
             raise LibertyError(f"{first}, {second} is not a grid point of {table}") from None
     raise LibertyError(f"no {table} from {related} to {pin} in {cell}")
