@@ -1,3 +1,4 @@
+import dataclasses
 import pathlib
 import re
 import subprocess
@@ -170,8 +171,11 @@ def extracted(cell):
     return path
 
 
-def run_deck(folder, deck, replacements):
-    """Run a hand-written deck with its placeholders filled, one thread, and return its measures."""
+def run_deck(folder, deck, replacements, optional=()):
+    """Run a hand-written deck with its placeholders filled, one thread, and return its measures.
+
+    A measure named in optional may fail, and is then left out of the result.
+    """
     import os
     import subprocess
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -183,6 +187,108 @@ def run_deck(folder, deck, replacements):
     (folder / "deck.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     measures = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", result.stdout, re.M))
-    if result.returncode != 0 or "failed" in result.stdout.lower():
+    report = result.stdout
+    for name in optional:
+        report = re.sub(rf"^Error: measure\s+{name}\s.*$|^\s*\.meas\w*\s+\w+\s+{name}\s.*failed!$", "", report,
+                        flags=re.M | re.I)
+    if result.returncode != 0 or "failed" in report.lower():
         raise RuntimeError(f"ngspice failed on {deck.name}: {result.stdout[-400:]}")
     return {key: float(value) for key, value in measures.items()}
+
+
+# CLOCK PATTERN
+# D0 runs the pattern under a clock of straight ramps through the 50% points
+# of its edges. Where a phase is shorter than a ramp, the clock turns before
+# it reaches the rail. D0 changes in the middle of each low phase, far from
+# the setup and hold of both edges around it. Each clear must keep to the
+# clock arc's table, and in every other cycle Y must equal the pattern before
+# the next change. A heavy load may still be falling at that point in a cycle
+# with a clear, whose delay is what STA times.
+CLOCK_PATTERN = (1, 0, 0, 1, 1, 0, 1, 0)
+SAMPLE_LEAD_NS = 0.04
+ARC_TOLERANCE = 0.05
+ARC_FLOOR_NS = 0.002
+DATA_RAMP_NS = 0.02 / 0.6
+
+
+@dataclasses.dataclass
+class PatternRun:
+    """Rising clock edges and data changes in ns, and by output the wrong samples and each clear's delay in ns."""
+    rises: list
+    changes: list
+    wrong: dict
+    delays: dict
+
+
+def clock_pwl(supply, rises, high, low, ramp_ns):
+    full = ramp_ns / 0.6
+    up, down = min(full, high) / 2, min(full, low) / 2
+    top, bottom = supply * (0.5 + up / full), supply * (0.5 - down / full)
+    points = [(0.0, 0.0), (rises[0] - full / 2, 0.0)]
+    for rise in rises:
+        fall = rise + high
+        if rise != rises[0]:
+            points.append((rise - down, bottom))
+        points += [(rise + up, top), (fall - up, top), (fall + down, bottom)]
+    return " ".join(f"{time:.5f}n {level:.4f}" for time, level in sorted(set(points)))
+
+
+def clock_pattern(folder, deck, replacements, supply, high, low, ramp_ns, outputs):
+    """Run a deck with CLOCK, DATA, STOP and MEASURES filled for the pattern, for each output node named by label."""
+    first = ramp_ns / 0.6 + low
+    rises = [first + index * (high + low) for index in range(len(CLOCK_PATTERN))]
+    changes = [rise + high + low / 2 for rise in rises]
+    data = [(0.0, CLOCK_PATTERN[0] * supply)]
+    for index, change in enumerate(changes[:-1]):
+        if CLOCK_PATTERN[index + 1] != CLOCK_PATTERN[index]:
+            data += [(change - DATA_RAMP_NS / 2, CLOCK_PATTERN[index] * supply),
+                     (change + DATA_RAMP_NS / 2, CLOCK_PATTERN[index + 1] * supply)]
+    clears = [index for index in range(1, len(CLOCK_PATTERN)) if CLOCK_PATTERN[index - 1] and not CLOCK_PATTERN[index]]
+    measures = []
+    for label, node in outputs.items():
+        measures += [f".meas tran sample{index}{label} find v({node}) at={change - SAMPLE_LEAD_NS:.5f}n"
+                     for index, change in enumerate(changes)]
+        measures += [f".meas tran clear{index}{label} when v({node})={supply / 2:g} fall=1 td={rises[index]:.5f}n"
+                     for index in clears]
+    measured = run_deck(folder, deck, {
+        **replacements, "CLOCK": clock_pwl(supply, rises, high, low, ramp_ns),
+        "DATA": " ".join(f"{time:.5f}n {level:.4f}" for time, level in data),
+        "STOP": f"{changes[-1] + 0.1:.5f}n", "MEASURES": "\n".join(measures)},
+        optional=[f"clear{index}{label}" for index in clears for label in outputs])
+    run = PatternRun(rises, changes, {}, {})
+    for label in outputs:
+        run.wrong[label] = [index for index, level in enumerate(CLOCK_PATTERN) if index not in clears
+                            and abs(measured[f"sample{index}{label}"] - level * supply) > 0.1 * supply]
+        run.delays[label] = {}
+        for index in clears:
+            crossing = measured.get(f"clear{index}{label}")
+            late = crossing is None or crossing * 1e9 > changes[index] - SAMPLE_LEAD_NS
+            run.delays[label][index] = None if late else crossing * 1e9 - rises[index]
+    return run
+
+
+def constraint_window(library, cell, pin, kind="pin"):
+    """The latest hold and setup of a pin's falling constraint tables, in ns."""
+    body = libread.parse(library).one("cell", cell).one(kind, pin)
+    worst = {}
+    for timing in body.find("timing"):
+        check = timing.simple.get("timing_type")
+        if check in ("hold_rising", "setup_rising"):
+            worst[check] = max(max(row) for row in timing.one("fall_constraint").table().values)
+    if set(worst) != {"hold_rising", "setup_rising"}:
+        raise LibertyError(f"{cell}/{pin} lacks setup or hold")
+    return worst["hold_rising"], worst["setup_rising"]
+
+
+def limit_faults(run, label, table, hold, setup):
+    """Wrong samples, data changes inside setup or hold, and clears missing or off the table by more than 5% or 2 ps."""
+    faults = [f"sample {index} wrong" for index in run.wrong[label]]
+    for index, change in enumerate(run.changes[:-1]):
+        if change - run.rises[index] < hold or run.rises[index + 1] - change < setup:
+            faults.append(f"data change {index} inside setup or hold")
+    for index, delay in run.delays[label].items():
+        if delay is None:
+            faults.append(f"clear {index} missing")
+        elif abs(delay - table) > max(ARC_TOLERANCE * table, ARC_FLOOR_NS):
+            faults.append(f"clear {index} took {delay * 1000:.0f} ps against {table * 1000:.0f} ps")
+    return faults

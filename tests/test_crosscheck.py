@@ -2,8 +2,8 @@ import csv
 
 import pytest
 
-from conftest import ROOT, LibertyError, extracted as netlist, liberty_attribute, liberty_constraint, liberty_value, \
-    run_deck
+from conftest import ROOT, LibertyError, PatternRun, clock_pattern, constraint_window, extracted as netlist, \
+    liberty_attribute, liberty_constraint, liberty_value, limit_faults, run_deck
 
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -36,8 +36,6 @@ def test_table_reader_refuses_an_off_grid_point_and_a_missing_arc():
 
 SLOW = ROOT / "lib" / "kodyn_slow_1p08V_125C.lib"
 BIT = "kodyn_cpgmux8_x2"
-FALL_PATTERN = (1, 0, 0, 1, 1, 0, 1, 0)
-RISE_PATTERN = tuple(a | b for a, b in zip(FALL_PATTERN, FALL_PATTERN[1:]))
 RELAXED_NS = 1.5
 
 
@@ -71,40 +69,80 @@ def test_d0_setup_is_met_and_tight(tmp_path):
     assert hold_run(tmp_path, "short", -setup + 0.3 * abs(setup))["clear_delay"] > 1.05 * nominal
 
 
-def clock_errors(tmp_path, cell, name, high_ns, low_ns, load_ff, before_fall, before_rise):
-    measured = run_deck(tmp_path / name, CASES / "bit_clock.sp",
-                        {"NETLIST": netlist(cell), "CELL": cell, "HIGH": f"{high_ns}n", "LOW": f"{low_ns}n",
-                         "LOAD": f"{load_ff}f"})
-    errors = 0
-    for prefix, pattern, used in (("fall", FALL_PATTERN, before_fall), ("rise", RISE_PATTERN, before_rise)):
-        for index, level in enumerate(pattern, 1):
-            if used and abs(measured[f"{prefix}{index}"] - level * 1.08) > 0.108:
-                errors += 1
-    return errors
+# CLOCK LIMITS
+CORNERS = {"typ": ("tt", 25, 1.2, TYP), "slow": ("ss", 125, 1.08, SLOW)}
+LIMIT_RAMPS_NS = (0.02, 0.3)
+LIMIT_LOADS_PF = (0.002, 0.15)
 
 
-# The x4 bit's min_period holds where the characteriser samples Y, 33 ps before
-# each edge, but this deck samples 40 ps before and finds two wrong samples at
-# it, and passes at 890 ps. The case stays in as a known miss.
+def clock_run(tmp_path, cell, corner, high, low, ramp_ns, load_pf):
+    process, temperature, supply, _ = CORNERS[corner]
+    replacements = {"NETLIST": netlist(cell), "PROCESS": process, "TEMPERATURE": temperature, "SUPPLY": supply,
+                    "CELL": cell, "LOAD": f"{load_pf * 1000:g}f"}
+    return clock_pattern(tmp_path, CASES / "bit_clock.sp", replacements, supply, high, low, ramp_ns, {"": "Y"})
+
+
+def limit_phases(attribute, value):
+    """High and low phases at a limit, the other phase relaxed, or halves of the period."""
+    return {"min_pulse_width_high": (value, RELAXED_NS), "min_pulse_width_low": (RELAXED_NS, value),
+            "min_period": (value / 2, value / 2)}[attribute]
+
+
+def bit_limit_faults(tmp_path, cell, attribute, corner, value, ramp_ns, load_pf):
+    library = CORNERS[corner][3].read_text()
+    table = liberty_value(library, cell, "Y", "CLK", "cell_fall", ramp_ns, load_pf)
+    run = clock_run(tmp_path, cell, corner, *limit_phases(attribute, value), ramp_ns, load_pf)
+    return limit_faults(run, "", table, *constraint_window(library, cell, "D0"))
+
+
+def test_relaxed_clock_keeps_the_clock_arc(tmp_path):
+    faults = bit_limit_faults(tmp_path, BIT, "min_period", "slow", 2 * RELAXED_NS, 0.3, 0.15)
+    assert not faults, faults
+
+
+def test_missing_clear_and_data_in_hold_are_faults():
+    run = PatternRun([1.0, 3.0], [1.2, 4.0], {"": []}, {"": {1: None}})
+    faults = limit_faults(run, "", 0.3, 0.25, 0.0)
+    assert faults == ["data change 0 inside setup or hold", "clear 1 missing"]
+
+
+@pytest.mark.parametrize("delay, kept", [(0.3149, True), (0.2851, True), (0.3151, False), (0.2849, False),
+                                         (0.0419, True), (0.0381, True), (0.0421, False), (0.0379, False)])
+def test_clear_just_inside_and_past_the_arc_tolerance(delay, kept):
+    table = 0.3 if delay > 0.1 else 0.04
+    run = PatternRun([1.0, 3.0], [2.0, 4.0], {"": []}, {"": {1: delay}})
+    assert (limit_faults(run, "", table, 0.5, 0.0) == []) == kept
+
+
+def test_constraint_window_takes_the_latest_entries():
+    hold, setup = constraint_window(SLOW.read_text(), BIT, "D0")
+    assert hold == pytest.approx(max(liberty_constraint(SLOW.read_text(), BIT, "D0", "hold_rising"), hold))
+    assert setup < 0 < hold
+    with pytest.raises(LibertyError):
+        constraint_window(SLOW.read_text(), "kodyn_out_x2", "A")
+
+
 CLOCK_LIMITS = [(cell, attribute) for cell in (BIT, "kodyn_cpgmux8_x4")
                 for attribute in ("min_pulse_width_high", "min_pulse_width_low", "min_period")]
-KNOWN_MISS = pytest.mark.xfail(strict=True, reason="x4 min_period fails the deck's earlier sample")
 
 
-@pytest.mark.parametrize("cell, attribute", [
-    pytest.param(cell, attribute, marks=KNOWN_MISS) if (cell, attribute) == ("kodyn_cpgmux8_x4", "min_period")
-    else (cell, attribute) for cell, attribute in CLOCK_LIMITS])
-def test_clock_limit_holds_and_is_tight(tmp_path, cell, attribute):
-    limit = liberty_attribute(SLOW.read_text(), cell, "CLK", attribute)
-    for name, scale, works in (("at", 1.0, True), ("short", 0.7, False)):
-        value = limit * scale
-        if attribute == "min_pulse_width_high":
-            errors = clock_errors(tmp_path, cell, name, value, RELAXED_NS, 150, False, True)
-        elif attribute == "min_pulse_width_low":
-            errors = clock_errors(tmp_path, cell, name, RELAXED_NS, value, 150, True, False)
-        else:
-            errors = clock_errors(tmp_path, cell, name, value / 2, value / 2, 5, True, True)
-        assert (errors == 0) == works, f"{attribute} at {value:.3f} ns: {errors} wrong samples"
+@pytest.mark.parametrize("load_pf", LIMIT_LOADS_PF)
+@pytest.mark.parametrize("ramp_ns", LIMIT_RAMPS_NS)
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell, attribute", CLOCK_LIMITS)
+def test_clock_limit_keeps_every_clear_on_the_clock_arc(tmp_path, cell, attribute, corner, ramp_ns, load_pf):
+    value = liberty_attribute(CORNERS[corner][3].read_text(), cell, "CLK", attribute)
+    faults = bit_limit_faults(tmp_path, cell, attribute, corner, value, ramp_ns, load_pf)
+    assert not faults, f"{attribute} {value * 1000:.1f} ps: " + ", ".join(faults)
+
+
+@pytest.mark.parametrize("cell, attribute", CLOCK_LIMITS)
+def test_clock_limit_is_tight(tmp_path, cell, attribute):
+    value = 0.7 * liberty_attribute(SLOW.read_text(), cell, "CLK", attribute)
+    faults = [fault for ramp_ns in LIMIT_RAMPS_NS for load_pf in LIMIT_LOADS_PF
+              for fault in bit_limit_faults(tmp_path / f"{ramp_ns}_{load_pf}", cell, attribute, "slow", value,
+                                            ramp_ns, load_pf)]
+    assert faults, f"{attribute} 30% short, {value * 1000:.1f} ps, still keeps every clear on the clock arc"
 
 
 def test_bit_output_energies_against_a_second_deck(tmp_path):

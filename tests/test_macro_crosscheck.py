@@ -1,6 +1,7 @@
 import pytest
 
-from conftest import ROOT, extracted as netlist, liberty_value, run_deck
+from conftest import ROOT, clock_pattern, constraint_window, extracted as netlist, liberty_attribute, liberty_value, \
+    limit_faults, run_deck
 
 CASES = ROOT / "tests" / "cases"
 
@@ -46,3 +47,29 @@ def test_macro_end_bits_cleared_by_a_slow_clock_edge(tmp_path, ramp):
         assert measured[f"held_bit{bit}"] > 0.9 * 1.08, f"bit {bit} was not set before the edge"
         assert measured[f"cleared_bit{bit}"] < 0.1 * 1.08, \
             f"bit {bit} not cleared at slow with a {ramp} clock ramp: Y at {measured[f'cleared_bit{bit}']:.3f} V"
+
+
+# CLOCK LIMITS
+# The end bits of the extracted macro at each of the macro's clock limits at
+# slow, with the other phase relaxed, at both ends of the clock's slew index.
+# Each limit runs at the load where the bit's own search found it.
+RELAXED_NS = 1.5
+LIMIT_LOADS_PF = {"min_pulse_width_high": 0.15, "min_pulse_width_low": 0.002, "min_period": 0.002}
+
+
+@pytest.mark.parametrize("ramp_ns", [0.02, 0.3])
+@pytest.mark.parametrize("attribute", list(LIMIT_LOADS_PF))
+def test_macro_end_bits_keep_the_clock_arc_at_each_clock_limit(tmp_path, attribute, ramp_ns):
+    process, temperature, supply, library = CORNERS["slow"]
+    text = (ROOT / "lib" / f"{MACRO}_{library}.lib").read_text()
+    value = liberty_attribute(text, MACRO, "CLK", attribute)
+    high, low = {"min_pulse_width_high": (value, RELAXED_NS), "min_pulse_width_low": (RELAXED_NS, value),
+                 "min_period": (value / 2, value / 2)}[attribute]
+    load = LIMIT_LOADS_PF[attribute]
+    run = clock_pattern(tmp_path, CASES / "macro_clock.sp", {
+        "NETLIST": netlist(MACRO), "PROCESS": process, "TEMPERATURE": temperature, "SUPPLY": supply,
+        "LOAD": f"{load * 1000:g}f"}, supply, high, low, ramp_ns, {"bit0": "Y0", "bit15": "Y15"})
+    table = liberty_value(text, MACRO, "Y", "CLK", "cell_fall", ramp_ns, load, kind="bus")
+    window = constraint_window(text, MACRO, "D7", kind="bus")
+    faults = [f"{label}: {fault}" for label in run.delays for fault in limit_faults(run, label, table, *window)]
+    assert not faults, f"{attribute} {value * 1000:.1f} ps: " + ", ".join(faults)
