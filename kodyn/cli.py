@@ -18,6 +18,9 @@ MACRO_GENERATOR = "python -m kodyn macro"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CPUS = len(os.sched_getaffinity(0))
 NOT_BUILT = ("clkbuf", "seldrv")
+# The specification's corners, the slowest first. The clock limits are searched at
+# the first, tried at both, and stand in every library.
+LIMIT_CORNERS = ("slow", "typ")
 
 
 class UsageError(Exception):
@@ -176,16 +179,18 @@ def characterise(args):
     try:
         slice_netlist = _slice_netlist(netlists[args.macro], netlists[flipflop.BIT], pathlib.Path(args.runs), log)
 
-        # The clock limits come from a search at the slowest corner and stand in every library.
-        # The x4 bit only confirms the x2 bit's at the edges of their last brackets.
-        slowest = "slow" if "slow" in known else names[-1]
-        clock_runs = pathlib.Path(args.runs) / slowest / "clock"
-        simulator = ngspice.Simulator(known[slowest], [netlists[flipflop.BIT]], clock_runs, args.jobs)
-        limits = {flipflop.BIT: flipflop.clock_limits(simulator)}
-        simulator = ngspice.Simulator(known[slowest], [netlists[flipflop.BIT_X4]], clock_runs, args.jobs)
-        limits[flipflop.BIT_X4] = flipflop.shared_clock_limits(simulator, limits[flipflop.BIT], flipflop.BIT_X4, log)
-        for cell, values in limits.items():
-            log(f"clock limits of {cell} at {slowest}: " + ", ".join(f"{key} {value * 1e12:.0f} ps" for key, value in values.items()))
+        limit_corners = {name: known[name] for name in LIMIT_CORNERS}
+        limits = {}
+        for key, label, netlist, cell in (("bit", "the bit", netlists[flipflop.BIT], flipflop.BIT),
+                                          ("slice", "the bit in a slice", slice_netlist, flipflop.BIT),
+                                          ("x4", "the x4 bit", netlists[flipflop.BIT_X4], flipflop.BIT_X4)):
+            folder = pathlib.Path(args.runs) / "limits" / key
+            simulators = {name: ngspice.Simulator(corner, [netlist], folder, args.jobs)
+                          for name, corner in limit_corners.items()}
+            limits[key] = flipflop.clock_limits(simulators, cell, lambda text: log(f"{label}, {text}"))
+            runs = sum(simulator.count for simulator in simulators.values())
+            log(f"clock limits of {label}, {runs} runs: " +
+                ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in limits[key].items()))
         written = []
         (staging / "slice").mkdir()
         for name in names:
@@ -196,10 +201,10 @@ def characterise(args):
                 inverter_cells.append(combinational.inverter(ngspice.Simulator(corner, [netlists[cell]], runs, args.jobs), cell))
                 log(f"{cell} at {name} done")
             simulator = ngspice.Simulator(corner, [netlists[flipflop.BIT]], runs, args.jobs)
-            bit_cell, bare = flipflop.bit(simulator, limits[flipflop.BIT], log)
+            bit_cell, bare = flipflop.bit(simulator, limits["bit"], log)
             log(f"{flipflop.BIT} at {name} done, {simulator.count} runs")
             simulator = ngspice.Simulator(corner, [slice_netlist], runs / "slice", args.jobs)
-            slice_cell, _ = flipflop.bit(simulator, limits[flipflop.BIT], log, bare)
+            slice_cell, _ = flipflop.bit(simulator, limits["slice"], log, bare)
             log(f"{flipflop.BIT} in a slice at {name} done, {simulator.count} runs")
             peer_cells = []
             for peer in domino.PEERS:
@@ -207,7 +212,7 @@ def characterise(args):
                 peer_cells.append(domino.cell(simulator, peer, log))
                 log(f"{peer} at {name} done, {simulator.count} runs")
             simulator = ngspice.Simulator(corner, [netlists[flipflop.BIT_X4]], runs, args.jobs)
-            bit_x4_cell, _ = flipflop.bit(simulator, limits[flipflop.BIT_X4], log, cell=flipflop.BIT_X4, other=bare)
+            bit_x4_cell, _ = flipflop.bit(simulator, limits["x4"], log, cell=flipflop.BIT_X4, other=bare)
             log(f"{flipflop.BIT_X4} at {name} done, {simulator.count} runs")
             cells = [inverter_cells[0], bit_cell] + peer_cells + [inverter_cells[1], bit_x4_cell]
             path = f"{corner.library}.lib"

@@ -34,3 +34,29 @@ class Source:
 
 def constant(node, vdd, level):
     return f"v{node.lower()} {node} 0 {level * vdd:.6g}"
+
+
+class Clock(Source):
+    """A clock whose edges may come closer than their ramps, which then turn where they meet.
+
+    Every edge has the same slew, so two ramps meet halfway between their 50%
+    points, short of the rail by as much as the gap falls short of a ramp.
+    """
+
+    def __init__(self, node, vdd, level=0):
+        super().__init__(node, vdd, level)
+        self.middle = None
+
+    def edge(self, middle, slew):
+        full = ramp(slew)
+        if self.middle is None or middle - self.middle > full:
+            super().edge(middle, slew)
+        elif middle <= self.middle:
+            raise ValueError(f"{self.node}: edge at {middle:.4g} s does not follow the one before")
+        else:
+            share = (middle - self.middle) / full
+            self.points[-1] = ((self.middle + middle) / 2, self.vdd * (0.5 + (self.level - 0.5) * share))
+            self.level = 1 - self.level
+            self.points.append((middle + full / 2, self.level * self.vdd))
+        self.middle = middle
+        return self

@@ -74,17 +74,109 @@ def steps(levels, changes):
     return {"v(y)": Trace(time, value)}
 
 
-def test_a_planted_wrong_sample_is_counted(monkeypatch):
-    monkeypatch.setattr(flipflop, "PATTERN", (1, 0, 1))
-    rises = [1.0 * NS, 3.0 * NS, 5.0 * NS]
-    falls = [2.0 * NS, 4.0 * NS, 6.0 * NS]
-    good = steps([1, 0, 1], [3.1 * NS, 4.1 * NS])
-    assert flipflop.pattern_errors(good, VDD, rises, falls, True, True) == 0
-    stays_high = steps([1], [])
-    assert flipflop.pattern_errors(stays_high, VDD, rises, falls, True, False) == 1
-    assert flipflop.pattern_errors(stays_high, VDD, rises, falls, False, True) == 0
-    late_set = steps([1, 0, 1], [3.1 * NS, 6.1 * NS])
-    assert flipflop.pattern_errors(late_set, VDD, rises, falls, True, True) == 2
+# Pattern 1 0 0 1: a fight, a clear at the second edge, a cycle held low and a set before the last edge.
+CYCLES = flipflop.Cycles([1.0 * NS, 3.0 * NS, 5.0 * NS, 7.0 * NS], [2.7 * NS, 4.7 * NS, 6.7 * NS, 7.9 * NS])
+
+
+def test_pattern_result_of_a_right_run(monkeypatch):
+    monkeypatch.setattr(flipflop, "PATTERN", (1, 0, 0, 1))
+    errors, clears = flipflop.pattern_result(steps([1, 0, 1], [3.3 * NS, 6.75 * NS]), VDD, CYCLES)
+    assert errors == 0
+    assert clears == [pytest.approx(0.305 * NS)]
+
+
+def test_pattern_result_of_a_missing_clear_and_a_late_set(monkeypatch):
+    monkeypatch.setattr(flipflop, "PATTERN", (1, 0, 0, 1))
+    errors, clears = flipflop.pattern_result(steps([1, 0, 1], [4.9 * NS, 7.95 * NS]), VDD, CYCLES)
+    assert math.isinf(clears[0])
+    assert errors == 1
+
+
+def test_pattern_result_reads_no_level_in_a_clearing_cycle(monkeypatch):
+    """Y at a fifth of VDD is no wrong sample just after a clear, but is one in the cycle held low after it."""
+    monkeypatch.setattr(flipflop, "PATTERN", (1, 0, 0, 1))
+    still_falling = Trace([0.0, 3.2 * NS, 4.4 * NS, 5.2 * NS, 6.75 * NS, 6.76 * NS, 8 * NS],
+                          [VDD, VDD, 0.2 * VDD, 0.0, 0.0, VDD, VDD])
+    stuck = Trace([0.0, 3.2 * NS, 4.4 * NS, 6.75 * NS, 6.76 * NS, 8 * NS], [VDD, VDD, 0.2 * VDD, 0.2 * VDD, VDD, VDD])
+    for output, errors in ((still_falling, 0), (stuck, 1)):
+        found, clears = flipflop.pattern_result({"v(y)": output}, VDD, CYCLES)
+        assert found == errors and clears == [pytest.approx(0.95 * NS)]
+
+
+class LimitCorner:
+    vdd = 1.08
+
+
+class LimitSimulator:
+    jobs = 2
+    corner = LimitCorner()
+
+    def run(self, job):
+        return job
+
+
+def canned_trials(monkeypatch, results):
+    """_limit_trials on canned pattern results, by the phases of each run."""
+    monkeypatch.setattr(flipflop, "_pattern_job", lambda simulator, cell, high, low, slew, load, name: ((high, low), None))
+    monkeypatch.setattr(flipflop, "pattern_result", lambda waves, vdd, cycles: results(*waves))
+    return flipflop._limit_trials({"slow": LimitSimulator()}, "kodyn_cpgmux8_x2")
+
+
+@pytest.mark.parametrize("scale, works", [(1.0099, True), (0.9901, True), (1.0102, False), (0.9898, False)])
+def test_limit_trial_just_inside_and_past_the_sharing_tolerance(monkeypatch, scale, works):
+    relaxed = flipflop.RELAXED
+    trials = canned_trials(monkeypatch, lambda high, low: (0, [300e-12] * 3 if high == low == relaxed else
+                                                           [300e-12, 300e-12 * scale, 300e-12]))
+    task = ("min_pulse_width_high", "slow", flipflop.LIMIT_RAMPS[0], flipflop.LIMIT_LOADS[0])
+    assert trials[task](0.4 * NS) == works
+
+
+def test_limit_trial_fails_on_a_missing_clear_or_a_wrong_sample(monkeypatch):
+    relaxed = flipflop.RELAXED
+    task = ("min_period", "slow", flipflop.LIMIT_RAMPS[1], flipflop.LIMIT_LOADS[1])
+    missing = canned_trials(monkeypatch, lambda high, low: (0, [300e-12] * 3 if high == relaxed else
+                                                            [300e-12, math.inf, 300e-12]))
+    assert not missing[task](1.0 * NS)
+    wrong = canned_trials(monkeypatch, lambda high, low: (0 if high == relaxed else 1, [300e-12] * 3))
+    assert not wrong[task](1.0 * NS)
+
+
+def test_limit_trial_refuses_a_relaxed_clock_that_misses_a_clear(monkeypatch):
+    trials = canned_trials(monkeypatch, lambda high, low: (0, [300e-12, math.inf, 300e-12]))
+    task = ("min_pulse_width_low", "slow", flipflop.LIMIT_RAMPS[0], flipflop.LIMIT_LOADS[0])
+    with pytest.raises(common.CharacteriseError):
+        trials[task](0.7 * NS)
+
+
+def boundary_trials(boundaries, calls):
+    """Trials that hold at or above a boundary for each limit, corner, ramp and load, counting their runs."""
+    def trial(task):
+        def works(value):
+            calls[task] = calls.get(task, 0) + 1
+            return value >= boundaries.get(task, boundaries[task[0]])
+        return works
+    keys = flipflop.LIMIT_BRACKETS
+    return {(key, corner, slew, load): trial((key, corner, slew, load)) for key in keys for corner in ("slow", "typ")
+            for slew in flipflop.LIMIT_RAMPS for load in flipflop.LIMIT_LOADS}
+
+
+@pytest.mark.parametrize("later", ["first", "other"])
+def test_clock_limits_take_the_longest_of_every_corner_ramp_and_load(monkeypatch, later):
+    """A boundary 40 ps past the first search's, at typ with the fast ramp, wins; where it is 40 ps short, it does not."""
+    first = ("min_pulse_width_low", "slow", flipflop.LIMIT_RAMPS[0], flipflop.LIMIT_LOADS[0])
+    other = ("min_pulse_width_low", "typ", flipflop.LIMIT_RAMPS[1], flipflop.LIMIT_LOADS[1])
+    boundaries = {"min_pulse_width_high": 0.3 * NS, "min_pulse_width_low": 0.6 * NS, "min_period": 1.3 * NS}
+    boundaries[other] = 0.6 * NS + (0.04 * NS if later == "other" else -0.04 * NS)
+    calls = {}
+    monkeypatch.setattr(flipflop, "_limit_trials", lambda simulators, cell: boundary_trials(boundaries, calls))
+    simulators = {"slow": LimitSimulator(), "typ": LimitSimulator()}
+    limits = flipflop.clock_limits(simulators, log=lambda text: None)
+    for key, (passing, failing) in flipflop.LIMIT_BRACKETS.items():
+        step = (passing - failing) / 2 ** flipflop.LIMIT_STEPS
+        boundary = boundaries[other] if key == "min_pulse_width_low" and later == "other" else boundaries[key]
+        assert 0 <= limits[key] - boundary < step, key
+    searches = [task for task, count in calls.items() if count > 1]
+    assert sorted(searches) == sorted([task for task in calls if task[1:] == first[1:]] + ([other] if later == "other" else []))
 
 
 def test_edge_delay_transition_and_energy():
@@ -108,46 +200,3 @@ def test_final_bracket_of_a_stated_value():
     passing, failing = flipflop.final_bracket(-0.080e-9, "setup")
     assert passing == pytest.approx(-0.085e-9)
     assert failing == pytest.approx(-0.085e-9 - 0.9e-9 / 1024)
-
-
-def test_limit_bracket_of_a_stated_pulse_width():
-    # Eight steps over the 1.45 ns pulse bracket leave a bracket of 1.45 ns / 256.
-    passing, failing = flipflop.limit_bracket(158e-12, "min_pulse_width_high")
-    assert passing == pytest.approx(158e-12)
-    assert failing == pytest.approx(158e-12 - 1.45e-9 / 256)
-
-
-class LimitSimulator:
-    jobs = 1
-
-
-def boundary_trials(boundaries, calls):
-    """Trials that hold at or above each limit's boundary, counting their runs."""
-    def trial(key):
-        def works(value):
-            calls[key] += 1
-            return value >= boundaries[key]
-        return works
-    return {key: trial(key) for key in boundaries}
-
-
-@pytest.mark.parametrize("place, kept", [("inside", True), ("above_in_band", True), ("above_past_band", False),
-                                          ("below_in_band", True), ("below_past_band", False)])
-def test_shared_clock_limits_keep_a_limit_only_within_the_tolerance(monkeypatch, place, kept):
-    other = {"min_pulse_width_high": 158e-12, "min_pulse_width_low": 413e-12, "min_period": 850e-12}
-    boundaries = {}
-    for key, value in other.items():
-        passing, failing = flipflop.limit_bracket(value, key)
-        band = flipflop.SHARE_TOLERANCE * value
-        boundaries[key] = {"inside": (passing + failing) / 2, "above_in_band": passing + 0.9 * band,
-                           "above_past_band": passing + 1.1 * band, "below_in_band": failing - 0.9 * band,
-                           "below_past_band": failing - 1.1 * band}[place]
-    calls = {key: 0 for key in other}
-    monkeypatch.setattr(flipflop, "_limit_trials", lambda simulator, cell: boundary_trials(boundaries, calls))
-    limits = flipflop.shared_clock_limits(LimitSimulator(), other, "kodyn_cpgmux8_x4", log=lambda text: None)
-    if kept:
-        assert limits == other and all(count == 2 for count in calls.values())
-    else:
-        for key, value in other.items():
-            step = (flipflop.LIMIT_BRACKETS[key][0] - flipflop.LIMIT_BRACKETS[key][1]) / 2 ** flipflop.PULSE_STEPS
-            assert limits[key] != value and 0 <= limits[key] - boundaries[key] < step

@@ -136,13 +136,14 @@ def test_clock_limit_keeps_every_clear_on_the_clock_arc(tmp_path, cell, attribut
     assert not faults, f"{attribute} {value * 1000:.1f} ps: " + ", ".join(faults)
 
 
+# The runs stop at the first fault, the slowest ramp and the largest load first.
 @pytest.mark.parametrize("cell, attribute", CLOCK_LIMITS)
 def test_clock_limit_is_tight(tmp_path, cell, attribute):
     value = 0.7 * liberty_attribute(SLOW.read_text(), cell, "CLK", attribute)
-    faults = [fault for ramp_ns in LIMIT_RAMPS_NS for load_pf in LIMIT_LOADS_PF
-              for fault in bit_limit_faults(tmp_path / f"{ramp_ns}_{load_pf}", cell, attribute, "slow", value,
-                                            ramp_ns, load_pf)]
-    assert faults, f"{attribute} 30% short, {value * 1000:.1f} ps, still keeps every clear on the clock arc"
+    points = [(ramp_ns, load_pf) for ramp_ns in reversed(LIMIT_RAMPS_NS) for load_pf in reversed(LIMIT_LOADS_PF)]
+    disturbed = any(bit_limit_faults(tmp_path / f"{ramp_ns}_{load_pf}", cell, attribute, "slow", value, ramp_ns, load_pf)
+                    for ramp_ns, load_pf in points)
+    assert disturbed, f"{attribute} 30% short, {value * 1000:.1f} ps, still keeps every clear on the clock arc"
 
 
 def test_bit_output_energies_against_a_second_deck(tmp_path):

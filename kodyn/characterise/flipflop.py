@@ -1,15 +1,16 @@
 import concurrent.futures
 import dataclasses
 import math
+import threading
 
 from kodyn.characterise.common import (BIT_PORTS, CLOCK_MAX_TRANSITION, DATA, LOADS, NS, PF, SELECTS, SHARE_POINT,
-                                       SHARE_TOLERANCE, SLEWS, STACKS, CharacteriseError, area, bit_levels, deck,
+                                       SHARE_TOLERANCE, SLEWS, STACKS, CharacteriseError, area, bit_levels, close, deck,
                                        edge_tables, in_ns, number, output_edge, partner, pin_charge, preset, probes,
                                        same_edge, supply_energy, table_grid)
 from kodyn.liberty import Arc, Cell, Pin, Table
 from kodyn.ngspice import Job
 from kodyn.search import bisect, confirm
-from kodyn.stimulus import Source, ramp
+from kodyn.stimulus import Clock, Source, ramp
 from kodyn.waveform import MeasureError
 
 # CONSTRAINT SEARCHES
@@ -26,10 +27,14 @@ HOLD_DIP = 0.10
 GUARD = 5e-12
 
 # CLOCK LIMITS
-PULSE_STEPS = 8
-HIGH_BRACKET = (1.5 * NS, 0.05 * NS)
-LOW_BRACKET = (1.5 * NS, 0.05 * NS)
-PERIOD_BRACKET = (4.0 * NS, 0.4 * NS)
+# Each limit is searched with the slowest and the fastest clock ramp, at the
+# smallest and the largest load, with the other phase relaxed.
+LIMIT_STEPS = 8
+RELAXED = 1.5 * NS
+LIMIT_BRACKETS = {"min_pulse_width_high": (RELAXED, 0.05 * NS), "min_pulse_width_low": (RELAXED, 0.05 * NS),
+                  "min_period": (2 * RELAXED, 0.4 * NS)}
+LIMIT_RAMPS = (CLOCK_MAX_TRANSITION, SLEWS[0])
+LIMIT_LOADS = (LOADS[-1], LOADS[0])
 
 BIT = "kodyn_cpgmux8_x2"
 BIT_X4 = "kodyn_cpgmux8_x4"
@@ -374,104 +379,138 @@ def _constraint_table(rows):
 
 
 # CLOCK LIMITS
-
+# D0 runs the pattern with RS0 high. Each value is set 300 ps before its
+# rising edge, as in the clock arc's own runs, or at the falling edge in a
+# shorter low phase. Y starts high from the operating point, so the pattern
+# clears Y three times, each after a pulse that fought the stack.
 PATTERN = (1, 0, 0, 1, 1, 0, 1, 0)
+DATA_LEAD = 0.3 * NS
 
 
-def _pattern_job(simulator, cell, high, low, load, name):
-    """Cycles of the pattern through D0, each launched at the falling edge before its rising edge."""
+@dataclasses.dataclass
+class Cycles:
+    """50% points of the rising clock edges and of the data changes that follow them."""
+    rises: list
+    changes: list
+
+
+def _pattern_job(simulator, cell, high, low, slew, load, name):
     vdd = simulator.corner.vdd
-    slew = SLEWS[0]
-    clock = Source("CLK", vdd)
+    clock = Clock("CLK", vdd)
     data = Source("D0", vdd, PATTERN[0])
-    time = 0.5 * NS
-    rises, falls = [], []
+    time = ramp(slew) + low
+    cycles = Cycles([], [])
     for index, level in enumerate(PATTERN):
-        if index and level != PATTERN[index - 1]:
-            data.edge(time, slew)
-        time += low
         clock.edge(time, slew)
-        rises.append(time)
+        cycles.rises.append(time)
         time += high
         clock.edge(time, slew)
-        falls.append(time)
-    stop = time + 1.5 * NS
+        change = time + max(low - DATA_LEAD, 0.0)
+        cycles.changes.append(change)
+        if index + 1 < len(PATTERN) and PATTERN[index + 1] != level:
+            data.edge(change, SLEWS[0])
+        time += low
     body = deck(cell, BIT_PORTS, vdd, [clock, data], load, bit_levels(RS0=1))
-    return Job(name, body, stop, probes("CLK", "D0", "Y"), step=SEARCH_TIMESTEP), rises, falls
+    job = Job(name, body, cycles.changes[-1], probes("CLK", "D0", "Y"), step=SEARCH_TIMESTEP)
+    return job, cycles
 
 
-def pattern_errors(waves, vdd, rises, falls, before_fall, before_rise):
-    """Wrong samples of Y, each taken just before a clock edge."""
-    output = waves["v(y)"]
-    margin = ramp(SLEWS[0])
-    errors = 0
-    for index, level in enumerate(PATTERN):
-        expected = []
-        if before_fall:
-            expected.append((falls[index] - margin, level))
-        if before_rise and index + 1 < len(PATTERN):
-            expected.append((rises[index + 1] - margin, level or PATTERN[index + 1]))
-        for time, value in expected:
-            sample = output.at(time)
-            if abs(sample - value * vdd) > 0.1 * vdd:
-                errors += 1
-    return errors
+def pattern_result(waves, vdd, cycles):
+    """Wrong samples of Y, each read just before a data change, and the delay of each clear.
 
-
-LIMIT_BRACKETS = {"min_pulse_width_high": HIGH_BRACKET, "min_pulse_width_low": LOW_BRACKET, "min_period": PERIOD_BRACKET}
-
-
-def _limit_trials(simulator, cell):
-    """A trial for each clock limit: whether the pattern holds at that phase or period."""
-    vdd = simulator.corner.vdd
-    relaxed = HIGH_BRACKET[0]
-    trials = iter(range(10 ** 6))
-
-    # The pulse widths are found at the largest load, where the keeper takes
-    # over latest. The period is found at the constraint load, with Y read
-    # before both edges, so that it leaves the output's own delay to the arcs.
-    def trial(high, low, load, before_fall, before_rise, kind):
-        job, rises, falls = _pattern_job(simulator, cell, high, low, load, f"{cell}/{kind}/{next(trials)}")
-        return pattern_errors(simulator.run(job), vdd, rises, falls, before_fall, before_rise) == 0
-
-    return {
-        "min_pulse_width_high": lambda h: trial(h, relaxed, LOADS[-1], False, True, "high"),
-        "min_pulse_width_low": lambda l: trial(relaxed, l, LOADS[-1], True, False, "low"),
-        "min_period": lambda p: trial(p / 2, p / 2, CONSTRAINT_LOAD, True, True, "period"),
-    }
-
-
-def clock_limits(simulator, cell=BIT):
-    """Shortest high and low phases and period at which the pattern holds, each by a fixed bisection."""
-    tasks = _limit_trials(simulator, cell)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=simulator.jobs) as pool:
-        futures = {key: pool.submit(bisect, works, *LIMIT_BRACKETS[key], PULSE_STEPS) for key, works in tasks.items()}
-        return {key: future.result() for key, future in futures.items()}
-
-
-def limit_bracket(value, key):
-    """The passing and failing ends of the last bracket of the search that stated a clock limit."""
-    passing, failing = LIMIT_BRACKETS[key]
-    return value, value + (failing - passing) / 2 ** PULSE_STEPS
-
-
-def shared_clock_limits(simulator, other, cell, log=print):
-    """Clock limits of another drive of the bit, each kept where two runs confirm it for this cell.
-
-    other holds the limits of the same bit at another drive. A limit whose
-    boundary leaves the last bracket of its search by more than the sharing
-    tolerance is searched again.
+    A clear is timed from the 50% point of its rising clock edge to Y's, and
+    is missing (infinite) where Y does not fall before the next change. Its
+    cycle has no sample, since a heavy load may still be falling then.
     """
-    tasks = _limit_trials(simulator, cell)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=simulator.jobs) as pool:
-        futures = {key: pool.submit(confirm, works, *limit_bracket(other[key], key), SHARE_TOLERANCE * other[key])
-                   for key, works in tasks.items()}
-        agree = {key: future.result() for key, future in futures.items()}
-    limits = {key: other[key] for key in tasks if agree[key]}
-    for key in tasks:
-        if not agree[key]:
-            log(f"{cell}: {key} differs from {other[key] * 1e12:.0f} ps, searched again")
-            limits[key] = bisect(tasks[key], *LIMIT_BRACKETS[key], PULSE_STEPS)
+    output = waves["v(y)"]
+    errors, clears = 0, []
+    for index, level in enumerate(PATTERN):
+        sample = cycles.changes[index] - ramp(SLEWS[0])
+        if index and PATTERN[index - 1] and not level:
+            rise = cycles.rises[index]
+            try:
+                clears.append(output.cross(vdd / 2, "fall", rise, sample) - rise)
+            except MeasureError:
+                clears.append(math.inf)
+        elif abs(output.at(sample) - level * vdd) > 0.1 * vdd:
+            errors += 1
+    return errors, clears
+
+
+def _limit_phases(key, value):
+    return {"min_pulse_width_high": (value, RELAXED), "min_pulse_width_low": (RELAXED, value),
+            "min_period": (value / 2, value / 2)}[key]
+
+
+def _limit_trials(simulators, cell):
+    """A trial for each limit, corner, clock ramp and load: whether every clear is right and on time.
+
+    On time is within the sharing tolerance of the same clear under a relaxed
+    clock. Each run is made once, and the searches share it.
+    """
+    runs, lock = {}, threading.Lock()
+
+    def result(corner, high, low, slew, load):
+        key = (corner, high, low, slew, load)
+        with lock:
+            owner = key not in runs
+            if owner:
+                runs[key] = concurrent.futures.Future()
+        if owner:
+            simulator = simulators[corner]
+            name = f"{cell}/limits/{corner}_h{high * 1e12:.2f}_l{low * 1e12:.2f}_s{slew * 1e12:g}_c{load * 1e15:g}"
+            job, cycles = _pattern_job(simulator, cell, high, low, slew, load, name)
+            try:
+                runs[key].set_result(pattern_result(simulator.run(job), simulator.corner.vdd, cycles))
+            except Exception as error:
+                runs[key].set_exception(error)
+        return runs[key].result()
+
+    def trial(key, corner, slew, load):
+        def works(value):
+            errors, relaxed = result(corner, RELAXED, RELAXED, slew, load)
+            if errors or not all(math.isfinite(clear) for clear in relaxed):
+                raise CharacteriseError(f"{cell}: the relaxed clock at {corner}, {slew * 1e12:g} ps and "
+                                        f"{load * 1e15:g} fF does not clear Y right on every edge")
+            errors, clears = result(corner, *_limit_phases(key, value), slew, load)
+            return not errors and all(math.isfinite(clear) and close(clear, reference)
+                                      for clear, reference in zip(clears, relaxed))
+        return works
+
+    return {(key, corner, slew, load): trial(key, corner, slew, load)
+            for key in LIMIT_BRACKETS for corner in simulators for slew in LIMIT_RAMPS for load in LIMIT_LOADS}
+
+
+def clock_limits(simulators, cell=BIT, log=print):
+    """Shortest high and low phases and period at which every clear of the pattern is right and on time.
+
+    simulators maps corners to simulators of the cell. Each limit is searched
+    by a fixed bisection at the first corner, the slowest ramp and the largest
+    load, and tried once at every other corner, ramp and load. Where that trial
+    fails, the limit is searched there too, and the longest result stands.
+    """
+    trials = _limit_trials(simulators, cell)
+    first = next(iter(simulators))
+    starts = [(key, first, LIMIT_RAMPS[0], LIMIT_LOADS[0]) for key in LIMIT_BRACKETS]
+
+    def search(task):
+        return bisect(trials[task], *LIMIT_BRACKETS[task[0]], LIMIT_STEPS)
+
+    def found(task, value):
+        key, corner, slew, load = task
+        log(f"{key} is {value * 1e12:.1f} ps at {corner} with a {slew * 1e12:g} ps ramp and {load * 1e15:g} fF")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=simulators[first].jobs) as pool:
+        limits = {}
+        for task, value in zip(starts, pool.map(search, starts)):
+            found(task, value)
+            limits[task[0]] = value
+        others = [task for task in trials if task not in starts]
+        failing = [task for task, works in zip(others, pool.map(lambda task: trials[task](limits[task[0]]), others))
+                   if not works]
+        for task, value in zip(failing, pool.map(search, failing)):
+            found(task, value)
+            limits[task[0]] = max(limits[task[0]], value)
     return limits
 
 
