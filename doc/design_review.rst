@@ -43,11 +43,15 @@ exists and passes.
      - The low-DYN hold time as a Liberty minimum period fails a 2 ns clock, and
        the real short-period limits are missing.
      - high
-     - min_pulse_width high and low and min_period on CLK come from a search at
-       slow. The longest clock stop goes to the datasheet and bit_hold_low only.
-     - signoff does not simulate pulse widths, so ``tests/test_crosscheck.py`` runs
-       a hand-written deck at each limit and 30% short of it. The bit_hold_low row
-       passes at typ and slow.
+     - min_pulse_width high and low and min_period on CLK come from searches at
+       slow, tried at typ (DR69). The longest clock stop goes to the datasheet
+       and bit_hold_low only.
+     - ``tests/test_crosscheck.py`` runs both bits at each limit at typ and slow,
+       with 20 ps and 300 ps clock ramps and 2 fF and 150 fF, and holds every
+       clear within 5% or 2 ps of the clock arc's table. 30% short of each
+       limit, a clear fails or leaves its table. ``tests/test_macro_crosscheck.py``
+       runs the macro's end bits at each of its limits at slow. The bit_hold_low
+       row passes at typ and slow.
    * - DR4
      - The flow's stock track file swaps the Metal2 and Metal3 pitches, so most of
        the macro's left-edge pins miss a router track.
@@ -832,11 +836,18 @@ while DR50 was repaired.
        D0's and RS0's hold left the bracket too. The x4 bit then took 332 runs
        a corner against 392 for the x2 bit, not the few that DR33 expected.
      - medium
-     - The characteriser searches again every table that the two runs do not
-       confirm, so the x4 bit's files carry its own values. The cost goes to
-       CI's minutes.
+     - The characteriser searches again every constraint that the two runs do
+       not confirm, and searches the x4 bit's clock limits outright (DR69), so
+       the x4 bit's files carry its own values. The cost goes to CI's minutes.
      - the characteriser's log in ``make models``, and signoff's liberty and
        arcs on the x4 bit
+   * - DR69
+     - At slow, clocks within the stated limits missed clears or cleared 42%
+       past the clock arc.
+     - high
+     - Each limit searched at both ramp ends, both load ends and both corners,
+       with clears within 1% of a relaxed clock's.
+     - ``tests/test_crosscheck.py``, ``tests/test_macro_crosscheck.py``
 
 The fourth review's other rows
 ------------------------------

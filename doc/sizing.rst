@@ -261,23 +261,55 @@ review aimed for, so the window reaches 0.48 ns with a slow clock ramp, against
 keeps every input change away from it, since inputs change only while CLK is
 low.
 
-The clock limits come from a bisection of 8 steps at slow over a pattern that
-clears, holds low, sets and fights the stack, and they stand in both Liberty
-files. The pulse widths are found with 150 fF on Y, where the keeper takes over
-last, and the period with 5 fF, since the output's own delay is timed by its
-arcs.
+The clock limits are searched on a pattern of eight cycles through D0 that
+sets Y, holds it against the pulse, clears it three times and holds it low.
+D0 changes 300 ps before each rising edge, as in the runs of the clock arc, so
+every change keeps the setup and hold of the edges on both sides. A limit holds
+where every clear lies within 1% of the same clear under a relaxed clock, with
+1.5 ns high and 1.5 ns low, and Y is right before each change in every other
+cycle. A cycle with a clear has no level sample, since a heavy load may still
+be falling at its change.
+
+Each limit is first found by a bisection of 8 steps at slow, with a 300 ps
+clock ramp and 150 fF on Y. The other phase is relaxed, and the period has both
+phases at half of it. The limit is then tried once at slow and at typ, with 20
+ps and 300 ps ramps and with 2 fF and 150 fF, and searched again wherever that
+trial fails. The longest result stands in both Liberty files. The bit alone,
+the bit as it sits in a slice and the x4 bit are each searched this way, and
+the macro states the limits of the bit in a slice.
+
+A high phase shorter than its limit ends the pulse before DYN is fully
+charged, so Y falls later than its table says, or not at all. A low phase
+shorter than its limit leaves CLKI low at the next rising edge, so the pulse
+starts late or not at all. At every limit each clear keeps to its table, so
+the output's own delay at min_period is timed by its arcs, as at any longer
+period.
+
+The table gives the limits from ``make models`` on the characteriser of
+commit 314290f. The high phase of the x2 bit, alone and in a slice, is set at
+slow with a 20 ps ramp and 150 fF, and its low phase and period with a 300 ps
+ramp and 2 fF. The x4 bit's high phase is set with a 20 ps ramp and 150 fF, and
+its low phase and period with a 300 ps ramp and 150 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Limit
-     - Value
+     - kodyn_cpgmux8_x2
+     - In a slice of kodyn_mux8x16
+     - kodyn_cpgmux8_x4
    * - min_pulse_width_high
-     - 158 ps
+     - 378.5 ps
+     - 389.8 ps
+     - 406.8 ps
    * - min_pulse_width_low
-     - 413 ps
+     - 673.0 ps
+     - 684.4 ps
+     - 673.0 ps
    * - min_period
-     - 850 ps
+     - 1324.2 ps
+     - 1334.4 ps
+     - 1303.9 ps
 
 Clock stop at sf_hot
 --------------------

@@ -218,7 +218,9 @@ Liberty tables of the end bits are compared with runs of the extracted macro at
 typ and slow, with all 16 bits switching in a running clock and 2 fF or 100 fF
 on every Y, in `tests/test_macro_crosscheck.py`. Each delay and slew must lie within
 2%. On the Liberty of 2b311f5 the worst was 1.4%, the Y rise slew of bit 15 at
-typ with 2 fF.
+typ with 2 fF. The same file runs the end bits at each of the macro's clock
+limits at slow, with 20 ps and 300 ps clock ramps, and every clear must lie
+within 5% or 2 ps of the clock arc's table.
 
 CI does not re-simulate the macro's Liberty bit by bit. Its 272 arcs and 272
 constraints a corner would take signoff several core-hours, more than the CI
@@ -360,7 +362,8 @@ same running as the bit alone. A table whose delay, slew or energy moves by more
 than 1% is characterised again, and so is a constraint table whose boundary
 leaves the bare bit's last search bracket by more than 1%. A pin whose table is
 characterised again takes its capacitance and energies from the same runs.
-Every other table and the clock limits are those of the bit alone. In the run of
+Every other table is that of the bit alone. The clock limits are searched on
+this netlist in the same way as on the bit alone. In the run of
 2b311f5 the clock arc, D0, RS0 and the constraints of both were characterised
 again, and the other pins follow D0 and RS0, whose tables they share. The result
 is `lib/slice/kodyn_slice_typ_1p20V_25C.lib` and its slow twin, which only the
@@ -371,7 +374,7 @@ macro command reads.
 | kodyn_out_x2 | delay, slew and energy tables from A, pin capacitance, leakage of both states |
 | kodyn_cpgmux8_x2, Y | `ff (IQ, IQN)` with `next_state` and `preset` both F; a rising_edge arc from CLK with fall tables only; a combinational_rise arc, positive unate, from every RS and D pin |
 | kodyn_cpgmux8_x2, RS and D | setup, hold, recovery and removal to the rising CLK edge, for a falling F |
-| kodyn_cpgmux8_x2, CLK | max_transition 0.3 ns, which ends its index; min_pulse_width_high and low and min_period from a search at the slow corner |
+| kodyn_cpgmux8_x2, CLK | max_transition 0.3 ns, which ends its index; min_pulse_width_high and low and min_period, the shortest at which every clear keeps to its delay under a relaxed clock, at both ends of the clock ramp and load indexes, searched at slow and tried at typ (sizing note, Capture window and clock limits) |
 | Verilog | the same flip-flop with specify delays, `$setuphold` and `$recrem` taken from the typical Liberty file |
 | kodyn_sfldmux8_x2, kodyn_ifbmux8_x2 | domino, Y = CLK & F; a combinational_fall arc from CLK for the precharge and a combinational_rise arc, positive unate, from every RS and D pin; Verilog with the same function and specify delays |
 
