@@ -205,6 +205,7 @@ def run_deck(folder, deck, replacements, optional=()):
 # the next change. A heavy load may still be falling at that point in a cycle
 # with a clear, whose delay is what STA times.
 CLOCK_PATTERN = (1, 0, 0, 1, 1, 0, 1, 0)
+RELAXED_NS = 1.5
 SAMPLE_LEAD_NS = 0.04
 ARC_TOLERANCE = 0.05
 ARC_FLOOR_NS = 0.002
@@ -218,6 +219,12 @@ class PatternRun:
     changes: list
     wrong: dict
     delays: dict
+
+
+def limit_phases(attribute, value):
+    """High and low phases at a clock limit, the other phase relaxed, or halves of the period."""
+    return {"min_pulse_width_high": (value, RELAXED_NS), "min_pulse_width_low": (RELAXED_NS, value),
+            "min_period": (value / 2, value / 2)}[attribute]
 
 
 def clock_pwl(supply, rises, high, low, ramp_ns):

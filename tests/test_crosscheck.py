@@ -2,8 +2,8 @@ import csv
 
 import pytest
 
-from conftest import ROOT, LibertyError, PatternRun, clock_pattern, constraint_window, extracted as netlist, \
-    liberty_attribute, liberty_constraint, liberty_value, limit_faults, run_deck
+from conftest import RELAXED_NS, ROOT, LibertyError, PatternRun, clock_pattern, constraint_window, \
+    extracted as netlist, liberty_attribute, liberty_constraint, liberty_value, limit_faults, limit_phases, run_deck
 
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -36,7 +36,6 @@ def test_table_reader_refuses_an_off_grid_point_and_a_missing_arc():
 
 SLOW = ROOT / "lib" / "kodyn_slow_1p08V_125C.lib"
 BIT = "kodyn_cpgmux8_x2"
-RELAXED_NS = 1.5
 
 
 def test_table_reader_takes_the_named_arc_after_a_bus_of_selects():
@@ -82,12 +81,6 @@ def clock_run(tmp_path, cell, corner, high, low, ramp_ns, load_pf):
     return clock_pattern(tmp_path, CASES / "bit_clock.sp", replacements, supply, high, low, ramp_ns, {"": "Y"})
 
 
-def limit_phases(attribute, value):
-    """High and low phases at a limit, the other phase relaxed, or halves of the period."""
-    return {"min_pulse_width_high": (value, RELAXED_NS), "min_pulse_width_low": (RELAXED_NS, value),
-            "min_period": (value / 2, value / 2)}[attribute]
-
-
 def bit_limit_faults(tmp_path, cell, attribute, corner, value, ramp_ns, load_pf):
     library = CORNERS[corner][3].read_text()
     table = liberty_value(library, cell, "Y", "CLK", "cell_fall", ramp_ns, load_pf)
@@ -114,12 +107,26 @@ def test_clear_just_inside_and_past_the_arc_tolerance(delay, kept):
     assert (limit_faults(run, "", table, 0.5, 0.0) == []) == kept
 
 
-def test_constraint_window_takes_the_latest_entries():
-    hold, setup = constraint_window(SLOW.read_text(), BIT, "D0")
-    assert hold == pytest.approx(max(liberty_constraint(SLOW.read_text(), BIT, "D0", "hold_rising"), hold))
-    assert setup < 0 < hold
+def constraint_library(hold_rows, setup_rows):
+    def table(kind, rows):
+        values = ", ".join(f'"{", ".join(str(value) for value in row)}"' for row in rows)
+        return (f'timing () {{ related_pin : "CLK"; timing_type : {kind}; fall_constraint (c) {{ '
+                f'index_1 ("0.02, 0.3"); index_2 ("0.02, 0.3"); values ({values}); }} }}')
+    return (f"library (x) {{ cell (b) {{ pin (D0) {{ direction : input; {table('hold_rising', hold_rows)} "
+            f"{table('setup_rising', setup_rows)} }} }} }}")
+
+
+@pytest.mark.parametrize("hold_rows, setup_rows", [([[0.38, 0.41], [0.47, 0.45]], [[-0.14, -0.2], [-0.22, -0.1]]),
+                                                   ([[0.47, 0.45], [0.38, 0.41]], [[-0.1, -0.22], [-0.2, -0.14]])])
+def test_constraint_window_takes_the_latest_entries_in_either_place(hold_rows, setup_rows):
+    assert constraint_window(constraint_library(hold_rows, setup_rows), "b", "D0") == (0.47, -0.1)
+
+
+def test_constraint_window_of_a_pin_without_setup_or_a_garbled_table_fails():
     with pytest.raises(LibertyError):
         constraint_window(SLOW.read_text(), "kodyn_out_x2", "A")
+    with pytest.raises(LibertyError):
+        constraint_window(constraint_library([[0.38, "x"]], [[-0.1, -0.2]]), "b", "D0")
 
 
 CLOCK_LIMITS = [(cell, attribute) for cell in (BIT, "kodyn_cpgmux8_x4")

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT, clock_pattern, constraint_window, extracted as netlist, liberty_attribute, liberty_value, \
-    limit_faults, run_deck
+    limit_faults, limit_phases, run_deck
 
 CASES = ROOT / "tests" / "cases"
 
@@ -53,7 +53,6 @@ def test_macro_end_bits_cleared_by_a_slow_clock_edge(tmp_path, ramp):
 # The end bits of the extracted macro at each of the macro's clock limits at
 # slow, with the other phase relaxed, at both ends of the clock's slew index.
 # Each limit runs at the load where the bit's own search found it.
-RELAXED_NS = 1.5
 LIMIT_LOADS_PF = {"min_pulse_width_high": 0.15, "min_pulse_width_low": 0.002, "min_period": 0.002}
 
 
@@ -63,8 +62,7 @@ def test_macro_end_bits_keep_the_clock_arc_at_each_clock_limit(tmp_path, attribu
     process, temperature, supply, library = CORNERS["slow"]
     text = (ROOT / "lib" / f"{MACRO}_{library}.lib").read_text()
     value = liberty_attribute(text, MACRO, "CLK", attribute)
-    high, low = {"min_pulse_width_high": (value, RELAXED_NS), "min_pulse_width_low": (RELAXED_NS, value),
-                 "min_period": (value / 2, value / 2)}[attribute]
+    high, low = limit_phases(attribute, value)
     load = LIMIT_LOADS_PF[attribute]
     run = clock_pattern(tmp_path, CASES / "macro_clock.sp", {
         "NETLIST": netlist(MACRO), "PROCESS": process, "TEMPERATURE": temperature, "SUPPLY": supply,
