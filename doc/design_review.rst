@@ -46,7 +46,8 @@ exists and passes.
      - min_pulse_width high and low and min_period on CLK come from searches at
        slow, tried at typ (DR69). The longest clock stop goes to the datasheet
        and bit_hold_low only.
-     - ``tests/test_crosscheck.py`` runs both bits at each limit at typ and slow,
+     - signoff's arcs check does not simulate min_pulse_width, so
+       ``tests/test_crosscheck.py`` runs both bits at each limit at typ and slow,
        with 20 ps and 300 ps clock ramps and 2 fF and 150 fF, and holds every
        clear within 5% or 2 ps of the clock arc's table. 30% short of each
        limit, a clear fails or leaves its table. ``tests/test_macro_crosscheck.py``
