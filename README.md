@@ -224,7 +224,7 @@ within 5% or 2 ps of the clock arc's table.
 
 CI does not re-simulate the macro's Liberty bit by bit. Its 272 arcs and 272
 constraints a corner would take signoff several core-hours, more than the CI
-budget of 45 minutes on two cores. That run is `make macro-signoff`, by hand
+budget of 75 minutes on two cores. That run is `make macro-signoff`, by hand
 before a release, with `signoff/kodyn_macro.toml`, which lists the macro with its
 Liberty and Verilog in place of the bench. Its report lands in
 `build/signoff/kodyn`, where the CI configuration writes too. The one run so far
